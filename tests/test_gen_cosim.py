@@ -1,0 +1,237 @@
+"""Tests of benches/gen_cosim.py: case lists, expected results, the schedule of the decisions, the margin
+and schedule lines of the decks (run in ngspice on made-up waveforms), and that the committed decks and
+programs are what the generator writes."""
+
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+BENCHES = os.path.join(HERE, "..", "benches")
+sys.path.insert(0, BENCHES)
+
+import gen_cosim as g  # noqa: E402
+import program  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+# ---- case lists and expected results
+
+def test_build_known_answers():
+    w = g.rows(1, 4, 6)                                  # 0x0052
+    cmds, w_end = g.build([("compute", g.rows(1, 4, 9), 1, 2, "S = 2 > 1"),
+                           ("compute", g.rows(1, 9), 3, 1, "S = 1 < 3"),
+                           ("write", 9, 1, "w9 = 1"),
+                           ("compute", g.rows(1, 9), 1, 2, "S = 2 > 1 now"),
+                           ("read", 9, "reads 1"), ("read", 8, "reads 0"),
+                           ("write", 1, 0, "w1 = 0"), ("reset", "r")], w)
+    assert [(c.op, c.expected, c.check) for c in cmds] == [
+        (3, 1, 1), (3, 0, 1), (1, 0, 0), (3, 1, 1), (2, 1, 1), (2, 0, 1), (1, 0, 0), (4, 0, 0)]
+    assert w_end == g.rows(4, 6, 9)
+    assert cmds[2] == program.write_op(9, 1)
+
+
+@pytest.mark.parametrize("case", [
+    ("compute", g.rows(1, 4), 2, 2, "S = T"),            # undefined: never checked, so refused
+    ("compute", g.rows(1, 4), 1, 1, "claimed S = 1, really 2"),
+    ("compute", 0x10000, 1, 0, "x out of range"),
+    ("compute", g.rows(1), 16, 1, "thr out of range"),
+    ("write", 16, 1, "row out of range"),
+    ("write", 3, 2, "data out of range"),
+    ("write", 3, True, "data not an integer"),
+    ("read", 3),                                          # no note
+    ("read", 3, 4, "extra field"),
+    ("nop", "unknown kind"),
+    ["read", 3, "a list, not a tuple"],
+])
+def test_build_refuses(case):
+    with pytest.raises(g.CaseError):
+        g.build([case], g.rows(1, 4, 6))
+
+
+def test_rows_refuses_a_bad_row():
+    with pytest.raises(g.CaseError):
+        g.rows(3, 16)
+
+
+def test_decide_cases_cover_every_threshold():
+    cmds, w_end = g.build(g.DECIDE_CASES, g.W_DECIDE)
+    assert w_end == g.ALL
+    decisions = [c for c in cmds if c.op == program.COMPUTE]
+    assert all(c.check for c in decisions) and len(decisions) == 30
+    w = g.W_DECIDE
+    seen = set()
+    for c in cmds:
+        if c.op == program.WRITE:
+            w = (w & ~(1 << c.wrow)) | (c.wdata << c.wrow)
+        elif c.op == program.COMPUTE:
+            s = g.popcount(c.x & w)
+            assert c.expected == int(s > c.thr)
+            seen.add((c.thr, s - c.thr))
+            if c.x == g.ALL and 7 <= c.thr <= 9:
+                assert 7 <= 16 - g.popcount(w) <= 9          # finding 5: 7 to 9 zero weights fired
+    assert seen == {(t, d) for t in range(1, 16) for d in (-1, 1)}
+    # back to back 0x00FF then 0xFF00 at one threshold
+    xs = [(c.x, c.thr) for c in decisions]
+    i = xs.index((0x00FF, 4))
+    assert xs[i + 1] == (0xFF00, 4)
+    # finding 5 at both decisions: x = all ones with S = T + 1 and S = T - 1 in T = 7..9
+    assert {(c.thr, c.expected) for c in decisions if c.x == g.ALL and 7 <= c.thr <= 9} >= {(7, 1), (9, 0)}
+    # the expected bit alternates, so a DEC that stopped changing fails
+    assert all(a.expected != b.expected for a, b in zip(decisions, decisions[1:]))
+    # one reference write per change of threshold: 15 thresholds, 14 changes
+    thrs = [c.thr for c in decisions]
+    assert sum(a != b for a, b in zip(thrs, thrs[1:])) == 14
+
+
+def test_column_cases_cover_the_brief():
+    cmds, w_end = g.build(g.COLUMN_CASES, g.W_COLUMN)
+    ops = [c.op for c in cmds]
+    reset = ops.index(program.RESET)
+    assert cmds[reset - 1].op == program.WRITE                     # last write before the reset
+    assert cmds[reset + 1] == program.read_op(cmds[reset - 1].wrow, w_end)
+    assert [c.wrow for c in cmds[:16]] == list(range(16)) and all(c.op == program.WRITE for c in cmds[:16])
+    reads = [c for c in cmds if c.op == program.READ]
+    assert {c.expected for c in reads} == {0, 1} and all(c.check for c in reads)
+    thrs = {c.thr for c in cmds if c.op == program.COMPUTE}
+    assert {1, 15} <= thrs
+    # write then read of the opposite value, both ways
+    pairs = [(a.wrow, a.wdata) for a, b in zip(cmds, cmds[1:])
+             if a.op == program.WRITE and b.op == program.READ and b.wrow == a.wrow and b.expected == a.wdata]
+    assert {d for _, d in pairs} == {0, 1} and len({r for r, _ in pairs}) >= 2
+    assert all(c.check for c in cmds if c.op == program.COMPUTE)
+
+
+# ---- the schedule
+
+def test_schedule_known_program():
+    cmds = program.read(os.path.join(CASES, "cosim_known.prog"))
+    ops, end = g.schedule(cmds)
+    assert [(op.taken, op.perform) for op in ops] == [
+        (17, 18), (18, 19), (19, 22), (22, 23), (23, 25), (25, 26), (27, 28), (44, 45)]
+    assert end == 46
+    assert (ops[2].x, ops[2].r, ops[2].rd) == (0x00FF, 0x00FF, 0)      # rows [0, max(P, T)) = [0, 8)
+    assert (ops[1].x, ops[1].r, ops[1].rd) == (1 << 2, 0, 1)
+    assert g.t_stop(end) == pytest.approx(46.5 * 8e-9 + g.T_BRIDGE + g.T_TAIL)
+
+
+def test_schedule_reset_waits_for_the_last_decision():
+    # a COMPUTE (with a reference write) right before the RESET: rst_n falls the edge after its result
+    cmds = [program.compute_op(0x0003, 1, 0x0003), program.compute_op(0x0003, 2, 0x0003), program.reset_op(),
+            program.nop_op()]
+    ops, end = g.schedule(cmds)
+    assert [(op.taken, op.perform) for op in ops] == [(17, 20), (20, 22), (24, 25), (41, 42)]
+    assert end == 42
+
+
+def test_schedule_refuses_garbled_input():
+    with pytest.raises(program.ProgramError):
+        g.schedule([program.read_op(1), ("3", 0)])
+    with pytest.raises(program.ProgramError):
+        g.schedule(program.read(os.path.join(CASES, "cosim_garbled.prog")))
+    with pytest.raises(OSError):
+        program.read(os.path.join(CASES, "cosim_no_such.prog"))
+
+
+def test_cycle_budgets():
+    for name, most in (("column", 90), ("decide", 75)):
+        _, _, ops, end = g.BENCHES[name]()
+        assert g.t_stop(end) / g.TCLK < most
+
+
+# ---- the deck's measurement lines, run in ngspice on made-up waveforms
+
+def _run_margin_deck(tmp_path, specs):
+    """specs: (expected, op kind, V(INN) - V(INP) in mV, whether the column inputs match) per decision,
+    performed after edges 1, 2, ... of an 8 ns clock. Returns the printed figures."""
+    tclk = g.TCLK
+    ops, pwl = [], {"sae": [], "blbc": [], "blbr": [], "blc": []}
+    x_nets = {i: [] for i in range(16)}
+    r_nets = {i: [] for i in range(16)}
+    rd_pts = []
+    for k, (expected, kind, diff_mv, match) in enumerate(specs):
+        n = k + 1
+        if kind == "read":
+            cmd = program.Command(program.READ, wrow=3, expected=expected, check=1)
+            op = g.Op(k, cmd, n - 1, n, x=1 << 3, rd=1)
+            inn = "blc"
+        else:
+            cmd = program.Command(program.COMPUTE, x=0x0005, thr=1, expected=expected, check=1)
+            op = g.Op(k, cmd, n - 1, n, x=0x0005, r=g.therm(2))
+            inn = "blbr"
+        ops.append(op)
+        t0, t1 = n * tclk, (n + 0.5) * tclk
+        pwl["sae"] += [(t0 + 2e-9, 0), (t0 + 2.1e-9, 1.2), (t1, 1.2), (t1 + 0.1e-9, 0)]
+        vp = 1.0
+        vn = vp + diff_mv / 1000
+        for node, v in (("blbc", vp), (inn, vn), ("blbr" if inn == "blc" else "blc", 1.2)):
+            pwl[node] += [(t0 + 1e-9, 1.2), (t0 + 1.5e-9, v), (t1, v), (t1 + 0.5e-9, 1.2)]
+        xword = op.x if match else op.x ^ 0x0100
+        for nets, word in ((x_nets, xword), (r_nets, op.r)):
+            for i in range(16):
+                v = 1.2 if (word >> i) & 1 else 0
+                nets[i] += [(t0 - 3e-9, 0), (t0 - 2.9e-9, v), (t1 + 0.5e-9, v), (t1 + 0.6e-9, 0)]
+        rd_pts += [(t0 - 3e-9, 0), (t0 - 2.9e-9, 1.2 * op.rd), (t1 + 0.5e-9, 1.2 * op.rd), (t1 + 0.6e-9, 0)]
+
+    lines = ["* margin lines of gen_cosim on made-up waveforms", ".subckt fake vdd"]
+    for node in ("sae", "blbc", "blbr", "blc"):
+        pts = pwl[node] or [(1e-9, 1.2)]
+        start = 0 if node == "sae" else 1.2
+        lines.append(f"V{node} {node} 0 PWL(0 {start} " + " ".join(f"{t:.4e} {v}" for t, v in pts) + ")")
+    lines += [".ends fake", "XCOL vdd fake", "VDD vdd 0 1.2"]
+    for i in range(16):
+        lines.append(f"VX{i} x{i} 0 PWL(0 0 " + " ".join(f"{t:.4e} {v}" for t, v in x_nets[i]) + ")")
+        lines.append(f"VR{i} r{i} 0 PWL(0 0 " + " ".join(f"{t:.4e} {v}" for t, v in r_nets[i]) + ")")
+    lines += ["VWR wr 0 0", "VRD rd 0 PWL(0 0 " + " ".join(f"{t:.4e} {v}" for t, v in rd_pts) + ")"]
+    lines += [".control", f"tran 20p {(len(specs) + 2) * tclk:.4e}", "let vh = v(vdd)[0] / 2",
+              g.word_let("xw", "x"), g.word_let("rw", "r"), "let cw = (v(wr) gt vh) + 2*(v(rd) gt vh)"]
+    lines += g.decision_lines(ops, t15=False)
+    lines += ["print min_margin_mv", "print schedule_misses", ".endc", ".end"]
+    deck = tmp_path / "margin.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    run = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", str(deck)], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    figures = {}
+    for line in run.stdout.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in ("min_margin_mv", "schedule_misses"):
+            figures[parts[0].strip()] = float(parts[1])
+    assert set(figures) == {"min_margin_mv", "schedule_misses"}, run.stdout
+    return figures
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_margin_picks_the_smallest_in_both_orders(tmp_path, order):
+    # expected 1 with INN 20 mV above INP (+20), expected 0 with INN 7 mV below INP (+7)
+    specs = [(1, "compute", 20.0, True), (0, "compute", -7.0, True)]
+    figures = _run_margin_deck(tmp_path, specs if order == 0 else specs[::-1])
+    assert figures["min_margin_mv"] == pytest.approx(7.0, abs=0.05)
+    assert figures["schedule_misses"] == 0
+
+
+def test_margin_sign_and_read_input(tmp_path):
+    # a read expected 1 whose BL_C is below BLB_C points the wrong way: negative margin
+    figures = _run_margin_deck(tmp_path, [(1, "read", -12.0, True), (0, "compute", -30.0, True)])
+    assert figures["min_margin_mv"] == pytest.approx(-12.0, abs=0.05)
+
+
+def test_schedule_miss_is_counted(tmp_path):
+    figures = _run_margin_deck(tmp_path, [(1, "compute", 20.0, False), (0, "read", -15.0, True)])
+    assert figures["schedule_misses"] == 1
+    assert figures["min_margin_mv"] == pytest.approx(15.0, abs=0.05)
+
+
+# ---- the committed outputs are the generator's
+
+@pytest.mark.parametrize("name", ["column", "decide"])
+def test_committed_files_are_current(name):
+    lines, cmds, _, _ = g.BENCHES[name]()
+    with open(os.path.join(BENCHES, f"{name}.sp")) as f:
+        assert f.read() == "\n".join(lines) + "\n"
+    assert program.read(os.path.join(BENCHES, "programs", f"{name}.prog")) == cmds
