@@ -411,6 +411,15 @@ def decision_lines(ops, t15=False):
     return c
 
 
+# Simulator tolerances of the two d_cosim decks. With an XSPICE 'A' device in the deck, ngspice cuts trtol from
+# 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"), which the decks without logic do not get; and the
+# [spice] options' reltol of 1e-4 serves the offset bench's 0.03 mV searches. Here: ngspice's default reltol and
+# the trtol of every other bench. Compared on decide at tt to 180 ns (first decision) against reltol 1e-4,
+# trtol 1: margin 18.65 against 18.15 mV, 0.37 times the run time (docs/design-notes.md, "CI time").
+TOLERANCE_LINES = ["* tolerances: reltol 1e-3, trtol 7 (see benches/gen_cosim.py)",
+                   "option reltol=1e-3", "set xtrtol=7"]
+
+
 def deck(name, title, cmds, wc_ic, wr_ic, final=None, t15=False, figure="errors"):
     """The deck of one bench. final = (compute weights, reference weights) expected in the cells at the
     end, or None for no cell check."""
@@ -425,7 +434,7 @@ def deck(name, title, cmds, wc_ic, wr_ic, final=None, t15=False, figure="errors"
     save += [f"v({n})" for n in logic_nets]
     if final is not None:
         save += [f"v(xcol.xb{col}{i}.q)" for col in "cr" for i in range(ROWS)]
-    c = [".control", "set num_threads=1", "save " + " ".join(save), "tran 50p $&tstop",
+    c = [".control", "set num_threads=1"] + TOLERANCE_LINES + ["save " + " ".join(save), "tran 50p $&tstop",
          "let vh = v(vdd)[0] / 2", "let n = length(time) - 1",
          "* column inputs as words, for the schedule check",
          word_let("xw", "x"), word_let("rw", "r"), "let cw = (v(wr) gt vh) + 2*(v(rd) gt vh)"]

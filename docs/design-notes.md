@@ -25,3 +25,63 @@ not kept); the benches in benches/ are the runs that count.
 - Cause: `tran 2p 7n` also caps ngspice's largest time step at 2 ps.
 - Fix: benches give a step of 50 ps (the limit of the largest step); the run took 4.4 s, with the same bitline
   voltages within 0.1 mV.
+
+## Writes did not flip the cells (bitcell, write_driver)
+- Seen: scratch column runs: with NMOS-only write drivers and a 0.15/3 um cell pull-up, a single write took
+  2.2 ns at tt and 3.9 ns at ss 1.0 V 85 C, and sixteen reference rows written at once did not flip in 10 ns at
+  ss 1.0 V 85 C.
+- Cause: the high bitline floated during the write and the written cells discharged it; the long pull-up
+  loaded the opposite node.
+- Fix: complementary write drivers (the high side held at VDD through a 1 um PMOS stack) and a 0.15/1 um
+  pull-up: 2.2 ns at ss 1.0 V 85 C (cells/write_driver.sp, cells/bitcell.sp).
+
+## Word-line pulse could not be made short (timing)
+- Seen: scratch run at tt: with a replica of the cell's 0.15/3 um access device on the replica node N, N was
+  pumped up to about 2 V at turn-on and the pulse stayed above 0.4 ns however many replicas were added.
+- Cause: the 3 um device's channel charge is large against its current (a transit time of about 0.5 ns).
+- Fix: a 0.15/1.5 um replica: steps of 21 to 30 mV over the five corners, t_WL 0.2 ns (ff_cold) to 0.57 ns
+  (ss_hot) in scratch runs. Two enable placements failed first: an enable device above the replica shared its
+  junction charge with N and took N half-way down in 80 ps; enables on the replicas' gates gave slow edges and
+  made the pulse longer as replicas were added. The enable is one device below the replicas.
+
+## Sense enable rose before the word lines (timing)
+- Seen: scratch run at tt: with SAE made from the replica node and the dummy word line alone, SAE rose before
+  the word lines when the pulse was short.
+- Fix: an SR latch (ARM) set once the dummy word line has risen and reset while CLK is low; SAE = ARM and not
+  the dummy word line, in a compute only.
+
+## Word lines fell late at ss 1.0 V 85 C (wl_driver)
+- Seen: scratch run: with a 0.15 um NAND PMOS the word line fell 0.3 ns after WLEN, as late as PRE_B fell.
+- Fix: NAND PMOS 0.3 um; and PRE_B falls only once the dummy row's word line (the row driver's copy, loaded like
+  a word line) is low again (PRE_B = CK or WLDD), so precharge cannot race an open word line.
+
+## Write pulse against the cells' write time (timing)
+- Seen: scratch runs: the write replica without a pull-up copy gave a pulse 1.4 times too short at ff 1.32 V
+  -20 C against the cells' write time; the cells' write takes 2.6 ns at ss 1.0 V 85 C and 1.4 ns at ff 1.32 V
+  -20 C (ratio 1.8), no replica tried tracked better than a ratio of 3.
+- Fix: the write replica node has two access copies against one pull-up copy and a 30 fF MIM; at 1.0 V its
+  end falls after CLK fall for the benches' 8 ns clock, and CLK fall ends the pulse (WLEN's last stage gated by
+  CKB). Open: the write pulse at 1.0 V is set by the clock, not by tracking.
+
+## Energy per operation twice the row (energy bench, attempt 1 of 3)
+- Seen: `signoff sim signoff/macsum.toml energy --corner tt` (schematic): e_op 0.951 pJ against 0.5 pJ; word
+  lines 450 fJ, timing 343 fJ, sense amplifier 92 fJ, precharge 66 fJ.
+- Cause: word lines priced by the access area that matching needs (0.45 um2 gates, 32 rows fired), and timing
+  drivers sized for edges (PRE_B, WLEN into 33 NAND inputs, WE) far above the 50 fJ budget.
+- Not fixed yet. Next attempt: timing drivers and chains resized against their loads; the word-line energy
+  against matching is the main tension the plan names.
+
+## CI time of the whole-column benches (column, decide)
+- Seen: `signoff sim signoff/macsum.toml column --corner tt` 25 min 22 s and `... decide --corner tt
+  --samples 0` 21 min 7 s (one thread each). The 40-sample decide row alone would then need about 14 CPU-hours.
+- Cause: with an XSPICE device in the deck (the d_cosim logic), ngspice cuts trtol from 7 to 1 ("Reducing trtol
+  to 1 for xspice 'A' devices"), and the configuration's reltol of 1e-4 (there for the offset bench's 0.03 mV
+  searches) applied too.
+- Fix: the two d_cosim decks set reltol 1e-3 and `set xtrtol=7` (the trtol of every bench without logic).
+  Scratch copies of the decide deck at tt, run to 180 ns (the first decision): reltol 1e-4 / trtol 1 took 6 min
+  7 s, margin 18.15 mV; 1e-4 / 7 took 3 min 55 s, 18.27 mV; 1e-3 / 1 took 3 min 20 s, 18.20 mV; 1e-3 / 7 took
+  2 min 17 s, 18.65 mV (bitline levels 1.3 to 1.7 mV lower, their difference 0.5 mV larger).
+- Whole runs after the fix (`signoff sim signoff/macsum.toml decide --samples 0 --corner tt,ss_hot,ff_cold,sf_cold,fs_cold`,
+  eight runs sharing the 8 cores): decide 6.9 to 7.4 min a run, column 7.8 to 9.1 min. At tt the 30 decisions'
+  bitline differences moved by -0.54 to +0.74 mV against the 1e-4 / trtol 1 run, and the least margin from 17.47
+  to 17.91 mV; no decision changed.
