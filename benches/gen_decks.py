@@ -282,9 +282,11 @@ def cycle_deck():
     t_eval: CLK rise at the column pin to DEC within 10 % of its new level. t_pre: CLK fall to both sensed
     bitlines within 1 mV of their level just before the next CLK rise, and to the sense amplifier's SAE low
     (its reset). t_cycle = 2 max(t_eval, t_pre) (50 % duty). The clock is slow (12 ns) so that both phases
-    settle fully and the figures are the circuit's, not the bench's."""
+    settle fully and the figures are the circuit's, not the bench's. The lead-in computes count 0 against 16
+    (DEC = 0), so that every measured cycle moves DEC; a DEC edge is looked for only between 0.2 periods
+    before its CLK rise and that CLK fall, and a measure that finds none voids the run."""
     tclk = 12e-9
-    cycles = [Cycle(note="lead-in"),
+    cycles = [Cycle(x=0, r=ALL, note="lead-in: count 0 against 16, DEC = 0"),
               Cycle(x=ALL, r=0, note="count 16 against 0: DEC = 1"),
               Cycle(x=0, r=ALL, note="count 0 against 16: DEC = 0"),
               Cycle(x=ALL, r=0, note="DEC = 1"),
@@ -301,7 +303,7 @@ def cycle_deck():
         tr = (k + 1) * tclk
         tf = tr + tclk / 2
         c += [f"meas tran tr{k} when v(clk)=$&vh rise=1 td={tr - 0.2 * tclk:.4e}",
-              f"meas tran td{k} when v(dec)=$&{level} {edge}=1 td={tr - 0.2 * tclk:.4e}",
+              f"meas tran td{k} when v(dec)=$&{level} {edge}=1 from={tr - 0.2 * tclk:.4e} to={tf:.4e}",
               f"let te = td{k} - tr{k}",
               "if te > t_eval", "  let t_eval = te", "end",
               f"meas tran tf{k} when v(clk)=$&vh fall=1 td={tf - 0.2 * tclk:.4e}"]

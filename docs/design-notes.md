@@ -85,3 +85,13 @@ not kept); the benches in benches/ are the runs that count.
   eight runs sharing the 8 cores): decide 6.9 to 7.4 min a run, column 7.8 to 9.1 min. At tt the 30 decisions'
   bitline differences moved by -0.54 to +0.74 mV against the 1e-4 / trtol 1 run, and the least margin from 17.47
   to 17.91 mV; no decision changed.
+
+## Cycle bench read 53 ns at sf_cold (bench fault, fixed)
+- Seen: `signoff sim signoff/macsum.toml cycle --corner ss_hot,ff_cold,sf_cold,fs_cold`: t_cycle 53.3 ns at
+  sf_cold 1.0 V; DEC's first rise was found 26.6 ns after its CLK rise.
+- Cause: the lead-in cycle computed count 0 against count 0, a tie that the specification leaves undefined;
+  at sf_cold the latch resolved it to DEC = 1, so cycle 1 (count 16 against 0, DEC = 1) did not move DEC and
+  the measure found the rise two cycles later.
+- Fix: the lead-in computes count 0 against 16 (DEC = 0), and each DEC edge is looked for only between 0.2
+  periods before its CLK rise and that CLK fall, so a missing edge voids the run instead of reading a later
+  one. Then (working run, all five corners at 1.0 V): 4.13 ns (ff_cold) to 7.29 ns (ss_hot).
