@@ -20,10 +20,10 @@ other end of 1.0 to 1.32 V, and measures the residual at the count 0 and count 1
 (``offset.drift_residual_mv``). Rows: ``trim_drift`` (nominal devices, every corner) and ``trim_drift_mismatch``
 (40 samples at ss_hot), both at most the 3 mV of the residual-offset row.
 
-What was seen (schematic, ``signoff sim signoff/macsum.toml offset --corner ss_hot --samples 4``): nominal
-devices 0.27 mV; with mismatch 3.0 to 7.8 mV in four samples, most of it from the temperature move. The case
-holds; the remedy (a trim referred at the inputs, or recalibration by the logic before the drift exceeds the
-residual budget) is not built yet.
+What was seen (schematic, ``signoff sim signoff/macsum.toml decide offset --corner ss_hot --samples 40``):
+nominal devices 0.27 mV; with mismatch 1.3 to 13.1 mV over 40 samples, 36 of them above 3 mV, most of it from
+the temperature move. The case holds; the remedy (a trim referred at the inputs, or recalibration by the logic
+before the drift exceeds the residual budget) is not built yet.
 
 2. The trim budget does not close
 ---------------------------------
@@ -38,7 +38,9 @@ both in the figure (``residual_offset``, locked). The reach over common mode is 
 (``offset.reach_ratio``, at least 0.85, the plan's 15 %). Reach against sigma is the locked goal
 ``trim_cover_sigmas``.
 
-What was seen (same run): pre-trim sigma 2.3 mV (four samples), so the reach of 15.5 mV covers about 6.6 sigma
-and the step is 0.50 mV; but the reach at count 16 is only 0.63 to 0.67 of that at count 0, and the offset itself
-moves with common mode (residual at count 15 up to 3.9 mV), so the residual row is missed in two of the four
-samples. The case holds for the residual and the reach; the reach against sigma is met at this corner.
+What was seen (same run): pre-trim sigma 4.5 mV over 40 samples, so the reach of 14.1 to 15.5 mV over the
+corners covers only 3.1 to 3.4 sigma against the goal's 4, with a step of 0.45 to 0.88 mV; the reach at count 16
+is only 0.35 to 0.77 of that at count 0 (five corners, nominal devices), and the offset itself moves with common
+mode, so the residual is 0.4 to 5.7 mV and misses 3 mV in 21 of the 40 samples. The case holds for the
+residual, the reach over common mode and the reach against sigma; all three stand in ``signoff/pending``.
+The column's decisions still held in that run (no wrong decision in 40 samples, least margin 3.5 mV).

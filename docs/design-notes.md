@@ -95,3 +95,14 @@ not kept); the benches in benches/ are the runs that count.
 - Fix: the lead-in computes count 0 against 16 (DEC = 0), and each DEC edge is looked for only between 0.2
   periods before its CLK rise and that CLK fall, so a missing edge voids the run instead of reading a later
   one. Then (working run, all five corners at 1.0 V): 4.13 ns (ff_cold) to 7.29 ns (ss_hot).
+
+## Residual offset over common mode (sense_amp, attempt 1 of 3)
+- Seen: `signoff sim signoff/macsum.toml decide offset --corner ss_hot --samples 40 -j 6` (schematic): residual
+  0.42 to 5.67 mV after the SAR trim, 21 of 40 samples above the 3 mV row; the code kept from the other
+  temperature end leaves 1.33 to 13.08 mV; the trim's reach at count 16 is 0.35 to 0.77 of that at count 0.
+- Cause: the offset of the StrongARM's latch NMOS is divided by the pair's gain only while the integration nodes
+  stay above the pair's saturation edge, so it changes with the bitline common mode (count 0 against count 15);
+  the integration-node trim refers to the input through I/gm, which moves with common mode and temperature.
+- Tried in this attempt (docs/notes/sense_amp.md, items 3 and 5): latch NMOS 1u/0.13u to 2u/1u and tails
+  0.3u to 0.8u; kept 1.5u/0.5u on a 0.4u/0.3u tail. Not fixed. Next attempt: a trim referred at the inputs
+  (charge injection on INP/INN), or a latch whose integration current does not depend on common mode.

@@ -7,8 +7,8 @@ circuit was built (same decks and configuration).
 
 | # | finding | test or run | result now |
 |---|---|---|---|
-| 1 | Trim found at one common mode, used at another | offset bench: residual at counts 0, 1, 8, 15 (`offset.residual_mv`, row residual_offset, 40 samples at ss_hot) and `offset.reach_ratio` (project row trim_reach, every corner) | NOT met. Reach ratio 0.35 (sf_cold) to 0.77 (ff_cold), nominal devices; gm/ID of the pair 13 to 27 /V, so moderate inversion did not give the reach it was meant to. The residual is under 0.7 mV with nominal devices but up to 3.89 mV in 4 samples at ss_hot (working run `signoff sim signoff/macsum.toml offset --corner ss_hot --samples 4`); CI's 40 samples are in the README. Both rows are in signoff/pending. |
-| 2 | Trim step, smallest unit and SA energy | offset bench: `offset.range_mv` at every corner and the goal trim_cover_sigmas; energy bench splits the SA | Step 0.45 to 0.88 mV (<= 1.25 mV at sf_cold: met); range 14.1 to 27.5 mV; pre-trim sigma 2.33 mV in 4 samples, so the goal holds in that run (CI: README). SA energy 139.5 fJ (offset bench) and 92 fJ (energy bench's SA branch) against 60 fJ: NOT met, pending (budget_sa_energy). |
+| 1 | Trim found at one common mode, used at another | offset bench: residual at counts 0, 1, 8, 15 (`offset.residual_mv`, row residual_offset, 40 samples at ss_hot) and `offset.reach_ratio` (project row trim_reach, every corner) | NOT met. Reach ratio 0.35 (sf_cold) to 0.77 (ff_cold), nominal devices; gm/ID of the pair 13 to 27 /V, so moderate inversion did not give the reach it was meant to. The residual is under 0.7 mV with nominal devices but 0.42 to 5.67 mV in 40 samples at ss_hot, 21 of them above 3 mV (working run `signoff sim signoff/macsum.toml decide offset --corner ss_hot --samples 40 -j 6`; the CI run's figures are in the README). Both rows are in signoff/pending. |
+| 2 | Trim step, smallest unit and SA energy | offset bench: `offset.range_mv` at every corner and the goal trim_cover_sigmas; energy bench splits the SA | Step 0.45 to 0.88 mV (<= 1.25 mV at sf_cold: met); range 14.1 to 27.5 mV; pre-trim sigma 4.54 mV in 40 samples at ss_hot (same working run), so the trim covers about 3.1 to 3.4 sigma against the goal's 4: NOT met, pending (trim_cover_sigmas). The decisions themselves hold: decide_mismatch met, 0 wrong in 40 samples, least margin 3.52 mV. SA energy 139.5 fJ (offset bench) and 92 fJ (energy bench's SA branch) against 60 fJ: NOT met, pending (budget_sa_energy). |
 | 3 | Logic outputs change while word lines are open | column and decide benches: ctrl and calib launch on CLK fall; d_cosim bridges delayed by the slow Liberty's clock-to-output (0.530 ns) and driving kit inverters; each decision's inputs checked at SAE rise (`schedule_misses`) | Met at the five corners: column errors 0, decide wrong 0, schedule_misses 0 (working runs `signoff sim ... column` and `... decide --samples 0` at all five corners). The flow's output constraint is not built yet (pending: flow). |
 | 4 | Write drivers fight precharge | column bench: write then read of the opposite value (rows 4 and 9), last write then reset and calibration | Met at the five corners (column errors 0, which counts every read, decision and stored cell). WE is the timing block's pulse (WLEN and WR), ended by CLK fall at the latest. |
 | 5 | Fired zero cells load BLB_C | decide: x = all ones with 8 zero weights at T = 7 and T = 9, and 15 - T zero weights fired for T = 10..15; column: T = 8 with 7 zero weights; step: P = 16 and P = S | Met at the five corners (decide wrong 0; least margin 13.7 mV at ss_hot, 15.3 mV at sf_cold). Step at P = 16 and P = S: step bench, CI. |
