@@ -259,16 +259,11 @@ def disturb_deck():
     c += flips_lines(wc0, wr0, f"{t_mid:.4e}", "flips")
     c += flips_lines(ALL, 0, f"{t_end:.4e}", "flips")
     c.append("let min_high = 10")
-    for n in hi_nodes:
-        c.append(f"meas tran lo_{n.replace('.', '_')} min v({n}) from={tclk:.4e} to={t_mid:.4e}")
-        c.append(f"if lo_{n.replace('.', '_')} < min_high")
-        c.append(f"  let min_high = lo_{n.replace('.', '_')}")
-        c.append("end")
-    for n in hi_nodes2:
-        c.append(f"meas tran lo_{n.replace('.', '_')} min v({n}) from={4 * tclk:.4e} to={t_end:.4e}")
-        c.append(f"if lo_{n.replace('.', '_')} < min_high")
-        c.append(f"  let min_high = lo_{n.replace('.', '_')}")
-        c.append("end")
+    for nodes, t0, t1 in ((hi_nodes, tclk, t_mid), (hi_nodes2, 4 * tclk, t_end)):
+        for n in nodes:
+            lo = f"lo_{n.replace('.', '_')}"
+            c += [f"meas tran {lo} min v({n}) from={t0:.4e} to={t1:.4e}",
+                  f"if {lo} < min_high", f"  let min_high = {lo}", "end"]
     c += ["let vtrip = $vtrip_s",
           "let min_high_margin_mv = 1000 * (min_high - vtrip)",
           "let trip_mv = 1000 * vtrip",

@@ -178,6 +178,15 @@ def built_device_line(name, d, g, s, b, leaf):
 # ---------------------------------------------------------------------------------------------------------
 # deck writers: each returns (deck text, {output file: description})
 # ---------------------------------------------------------------------------------------------------------
+
+def wrdata_chunks(ctl, stem, vecs, size=40):
+    """Append wrdata lines of at most size vectors each (short lines) to ctl; return the files they write."""
+    outs = []
+    for k in range(0, len(vecs), size):
+        outs.append(f"{stem}_{k // size}.txt")
+        ctl.append(f"wrdata {outs[-1]} " + " ".join(vecs[k:k + size]))
+    return outs
+
 def deck_mos(corner):
     lines, vdd = header(corner)
     lines += [f"VDD vdd 0 {vdd:g}", "VG g 0 0", "Egp gp 0 vdd g 1",
@@ -194,14 +203,12 @@ def deck_mos(corner):
                     saves.append(f"@n.{inst}.nsg13_lv_{kind}[{q}]")
     ctl = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
            "save " + " ".join(saves) + " i(VG)", f"dc VG 0 {vdd:g} {VG_STEP:g}"]
-    # wrdata in chunks to keep lines short
-    for k in range(0, len(saves), 40):
-        ctl.append(f"wrdata mos_{k // 40}.txt " + " ".join(saves[k:k + 40]))
+    outs = wrdata_chunks(ctl, "mos", saves)
     # cross-check of the gate capacitance: AC current of the gate source at VG = VDD (it drives every nmos
     # gate; the pmos gates hang on a controlled source that draws nothing from it)
     ctl += [f"alter VG dc = {vdd:g}", "alter VG ac = 1", f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
             f"let cg_ac = abs(imag(i(VG)))/(2*pi*{AC_FREQ:g})", "wrdata mos_ac.txt cg_ac", ".endc", ".end"]
-    return "\n".join(lines + ctl) + "\n", [f"mos_{k // 40}.txt" for k in range(0, len(saves), 40)] + ["mos_ac.txt"]
+    return "\n".join(lines + ctl) + "\n", outs + ["mos_ac.txt"]
 
 
 def deck_cell(corner):
@@ -227,11 +234,7 @@ def deck_cell(corner):
                 lines.append(mos_line(f"XA{k}", f"q{k}", "vdd", f"b{k}", "0", "nmos", aw, al))
                 volt.append(f"v(q{k})")
     ctl = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
-    outs = []
-    allv = curr + volt
-    for k in range(0, len(allv), 40):
-        ctl.append(f"wrdata cellop_{k // 40}.txt " + " ".join(allv[k:k + 40]))
-        outs.append(f"cellop_{k // 40}.txt")
+    outs = wrdata_chunks(ctl, "cellop", curr + volt)
     ctl += [".endc", ".end"]
     return "\n".join(lines + ctl) + "\n", outs
 
@@ -279,10 +282,7 @@ def deck_mc(corner, pd, chunk):
             lines.append(mos_line(f"XD{k}", f"q{k}", "vdd", "0", "0", "nmos", dw, dl))
             vecs.append(f"i(V{k})")
     ctl = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
-    outs = []
-    for k in range(0, len(vecs), 200):
-        ctl.append(f"wrdata mc_{k // 200}.txt " + " ".join(vecs[k:k + 200]))
-        outs.append(f"mc_{k // 200}.txt")
+    outs = wrdata_chunks(ctl, "mc", vecs, 200)
     ctl += [".endc", ".end"]
     return "\n".join(lines + ctl) + "\n", outs
 
@@ -317,10 +317,7 @@ def deck_inv(corner):
         saves += [f"v(a2s{k})", f"v(ys{k})"]
     ctl = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
            "save " + " ".join(saves), f"tran 1p {TRAN_STOP:g} 0 {TRAN_MAX_STEP:g}"]
-    outs = []
-    for k in range(0, len(saves), 40):
-        ctl.append(f"wrdata inv_{k // 40}.txt " + " ".join(saves[k:k + 40]))
-        outs.append(f"inv_{k // 40}.txt")
+    outs = wrdata_chunks(ctl, "inv", saves)
     ctl += [".endc", ".end"]
     return "\n".join(lines + ctl) + "\n", outs
 
