@@ -6,7 +6,7 @@
 #               on each configuration in signoff/, and print signoff/pending
 # Other targets: gen (rewrite the generated netlists, decks and programs), rtl, rtl-test, rtl-synth,
 # logic-smoke (mk/rtl.mk), design-tables, design-size, design-plots, design-test (mk/design.mk), pytest,
-# signoff, pending.
+# signoff, trim-cover, pending.
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 include mk/rtl.mk
 include mk/design.mk
 
-.PHONY: main test deps gen gen-check pytest signoff pending
+.PHONY: main test deps gen gen-check pytest signoff pending trim-cover
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -48,8 +48,15 @@ signoff: rtl
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
+# the goal trim_cover_sigmas at the least trim range over the corners (signoff takes the typical one;
+# signoff/pending, trim_cover_corners)
+trim-cover:
+	$(PYTHON) benches/trim_cover.py build/signoff/macsum/spec/values.csv --limits signoff/macsum.limits.toml \
+	  --pending signoff/pending
+
 test: deps gen-check rtl rtl-test rtl-synth logic-smoke pytest
-	@$(MAKE) --no-print-directory signoff; rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
+	@$(MAKE) --no-print-directory signoff; rc=$$?; \
+	  $(MAKE) --no-print-directory trim-cover || rc=1; $(MAKE) --no-print-directory pending; exit $$rc
 
 main: deps rtl
 	$(SIGNOFF) sim signoff/macsum.toml column --corner tt

@@ -21,7 +21,7 @@ other end of 1.0 to 1.32 V, and measures the residual at the count 0 and count 1
 (40 samples at ss_hot), both at most the 3 mV of the residual-offset row.
 
 What was seen (schematic, ``signoff sim signoff/macsum.toml decide offset --corner ss_hot --samples 40``):
-nominal devices 0.27 mV; with mismatch 1.3 to 13.1 mV over 40 samples, 36 of them above 3 mV, most of it from
+nominal devices 0.27 to 1.08 mV over the five corners; with mismatch 1.3 to 13.1 mV over 40 samples, 36 of them above 3 mV, most of it from
 the temperature move. The case holds; the remedy (a trim referred at the inputs, or recalibration by the logic
 before the drift exceeds the residual budget) is not built yet.
 
@@ -38,9 +38,11 @@ both in the figure (``residual_offset``, locked). The reach over common mode is 
 (``offset.reach_ratio``, at least 0.85, the plan's 15 %). Reach against sigma is the locked goal
 ``trim_cover_sigmas``.
 
-What was seen (same run): pre-trim sigma 4.5 mV over 40 samples, so the reach of 14.1 to 15.5 mV over the
-corners covers only 3.1 to 3.4 sigma against the goal's 4, with a step of 0.45 to 0.88 mV; the reach at count 16
-is only 0.35 to 0.77 of that at count 0 (five corners, nominal devices), and the offset itself moves with common
-mode, so the residual is 0.4 to 5.7 mV and misses 3 mV in 21 of the 40 samples. The case holds for the
-residual, the reach over common mode and the reach against sigma; all three stand in ``signoff/pending``.
+What was seen (same run): pre-trim sigma 4.5 mV over 40 samples. The reach from mid code is 14.1 to 27.5 mV
+over the corners with a step of 0.45 to 0.88 mV; its least, 14.1 mV at sf_cold, covers only 3.1 sigma (3.4 at
+ss_hot, the sigma's corner) against the goal's 4. The reach at count 16 is only 0.35 to 0.77 of that at count 0
+(five corners, nominal devices), and the offset itself moves with common mode, so the residual is 0.4 to 5.7 mV
+and misses 3 mV in 21 of the 40 samples. The case holds for the residual, the reach over common mode and the
+reach against sigma; all three stand in ``signoff/pending`` (the last as ``trim_cover_corners``: signoff's goal
+takes the typical corner's range and passes, so ``benches/trim_cover.py`` prints the least-range figure).
 The column's decisions still held in that run (no wrong decision in 40 samples, least margin 3.5 mV).

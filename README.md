@@ -54,7 +54,8 @@ make main   # the main job: the column bench at typical (logic in d_cosim), the 
             # the plot of bitline voltage at sense time against count (docs/step_tt.png)
 make test   # everything CI runs (.ci/run calls it): Python packages, every generated file rebuilt and
             # compared, the logic built and tested, the Python tests, `signoff run` on each
-            # configuration in signoff/, and the open items of signoff/pending
+            # configuration in signoff/, the trim's cover of the pre-trim sigma at the least range
+            # over the corners (benches/trim_cover.py), and the open items of signoff/pending
 ```
 
 Other targets are listed at the top of the Makefile.
@@ -66,7 +67,8 @@ Other targets are listed at the top of the Makefile.
   reason.
 - benches/: plain ngspice decks (step, disturb, cycle, energy: typed out by benches/gen_decks.py; column and
   decide: typed out by benches/gen_cosim.py with their harness programs), the offset command bench
-  (benches/offset.py) and the plot script.
+  (benches/offset.py), the trim-cover figure (benches/trim_cover.py, run on signoff's values.csv) and the plot
+  script.
 - docs/design-notes.md: each design failure met, its cause and fix. docs/review.md: the design review's
   findings, the run that shows each, and each bench's CI time. doc/design_review.rst: review cases that held.
   docs/notes/sense_amp.md, rtl/notes.md, design/NOTES.md, design/sizing.md: block notes.
