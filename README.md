@@ -40,7 +40,42 @@ kit's devices, `make design-tables`).
 
 ## Results
 
-RESULTS_TABLE
+The table is the one `signoff run signoff/macsum.toml` printed (build/signoff/macsum/spec/table.md) in the
+clean-clone CI run of `.ci/run` on 2026-12-25 (commit 4e5148c, 31 min wall on 8 cores, SIGNOFF OPEN, exit 0).
+Every figure is from the schematic: kit devices with junction areas, estimated wire loads and coupling
+capacitors, the logic in d_cosim; nothing is extracted, and rows that the specification sets on an extracted
+netlist are held to the schematic until the layouts exist (signoff/pending: extracted_rows). "Where" names the
+corner (and mismatch sample) of the worst value.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole column: wrong read bits, wrong decisions and flipped cells, typical (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Whole column: wrong read bits, wrong decisions and flipped cells, every corner (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Wrong decisions at sums of threshold +-1, thresholds 1 to 15 (transistors, extracted sense amplifier) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Wrong decisions after calibration in each of 40 mismatch samples of the whole column, ss 1.0 V 85 C (transistors) | at most 0 | 0 |  | ss_hot sample 1 | 0 | 0 | met on the schematic |
+| Sense-amplifier offset after trim, worst over the input common-mode range, each of 40 samples (extracted) | at most 3 | 5.6719 | mV | ss_hot sample 7 | 0.4219 | 5.6719 | missed on the schematic |
+| Sense-amplifier offset sigma before trim (reported) | no limit | 4.5444 | mV | ss_hot, sigma of 40 samples | 4.5444 | 4.5444 | measured on the schematic (stretch) |
+| Least reach of the trim code from mid code, input-referred (bound by the goal trim_cover_sigmas) | no limit | 23.031 | mV | tt | 14.094 | 27.5 | measured on the schematic (stretch) |
+| Smallest bitline step per count over counts 0 to 16 (schematic) | at least 10 | 14.835 | mV | ss_hot | 14.835 | 23.044 | met on the schematic |
+| Stored bits flipped during compute cycles at counts 0 and 16, and with one opposite weight among 16 fired rows (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Full compute cycle at 1.0 V (extracted) | at most 10 | 7.2947 | ns | ss_hot vdd=1.0 | 4.1277 | 7.2947 | met on the schematic |
+| Energy per column operation, most over the bench's patterns, 1.2 V 27 C typical (transistors) | at most 0.5 | 0.96024 | pJ | tt | 0.96024 | 0.96024 | missed on the schematic |
+| Model against transistors: bitline voltage at sense time, worst over counts 0 to 16 | at most 3 |  | mV |  |  |  | not measured |
+| Model-predicted column yield at 1.0 V from 10,000 samples | at least 99.9 |  | % |  |  |  | not measured (stretch) |
+| Self-checking bench of the calibration and control logic around the model | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup or hold slack, slow Liberty, 5% derate, routed | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup or hold slack, fast Liberty, 5% derate, routed | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Sense-amplifier residual with the trim code found at the corner, after moving to the other temperature end and the other supply end, counts 0 and 15 (schematic) | at most 3 | 1.0781 | mV | ff_cold | 0.2656 | 1.0781 | met on the schematic |
+| As trim_drift, each of 40 mismatch samples, ss 1.0 V 85 C (schematic) | at most 3 | 13.078 | mV | ss_hot sample 9 | 1.3281 | 13.078 | missed on the schematic |
+| Trim range at the count-16 common mode over the range at count 0 (schematic) | at least 0.85 | 0.3511 |  | sf_cold | 0.3511 | 0.7669 | missed on the schematic |
+
+Beside the table, the same run printed: goal trim_cover_sigmas 5.07 by signoff, which takes the trim range at
+tt; at the least range over the corners (14.09 mV at sf_cold) the trim covers 3.10 pre-trim sigma against 4
+(`make trim-cover`, benches/trim_cover.py), not met and pending. The planted fault short_access (the bitcell's access
+devices typed 0.3 um long instead of 3 um, tests/faults/) was caught: the disturb row failed on its copy. Every open item, with its reason, is in
+signoff/pending; docs/review.md gives the design review's findings and each bench's CI time.
 
 ## Set-up and use
 
