@@ -1,12 +1,13 @@
 # macsum-latch: build, benches and tests. Run from the project's root.
 #   make main   the main job: the column bench (logic in d_cosim) and the step bench at typical, and the
-#               plot of bitline voltage at sense time against count (docs/step_tt.png)
+#               plot of bitline voltage at sense time against count (doc/step_tt.png)
 #   make test   everything CI runs: install the Python packages, rebuild every generated file from source
 #               and check it equals the committed one, build the logic, run the tests, run `signoff run`
 #               on each configuration in signoff/, and print signoff/pending
 # Other targets: gen (rewrite the generated netlists, decks and programs), rtl, rtl-test, rtl-synth,
-# logic-smoke (mk/rtl.mk), design-tables, design-size, design-plots, design-test (mk/design.mk), pytest,
-# signoff, trim-cover, pending.
+# logic-smoke (mk/rtl.mk), design-tables, design-size, design-plots, design-test (mk/design.mk), layout,
+# layout-lvs-klayout, layout-drc-klayout, kit-rules, layout-png (mk/layout.mk), crossings, mim-check,
+# sa-noise, cell-stability (mk/crossings.mk, outside CI, results in doc/crossings.md), pytest, signoff, pending.
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
@@ -14,8 +15,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/rtl.mk
 include mk/design.mk
+include mk/layout.mk
+include mk/crossings.mk
 
-.PHONY: main test deps gen gen-check pytest signoff pending trim-cover
+.PHONY: main test deps gen gen-check pytest signoff pending
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -41,24 +44,17 @@ gen-check:
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: rtl
+signoff: rtl layout
 	@fail=0; for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; \
 	  $(SIGNOFF) run $$c || fail=1; done; exit $$fail
 
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
-# the goal trim_cover_sigmas at the least trim range over the corners (signoff takes the typical one;
-# signoff/pending, trim_cover_corners)
-trim-cover:
-	$(PYTHON) benches/trim_cover.py build/signoff/macsum/spec/values.csv --limits signoff/macsum.limits.toml \
-	  --pending signoff/pending
-
-test: deps gen-check rtl rtl-test rtl-synth logic-smoke pytest
-	@$(MAKE) --no-print-directory signoff; rc=$$?; \
-	  $(MAKE) --no-print-directory trim-cover || rc=1; $(MAKE) --no-print-directory pending; exit $$rc
+test: deps gen-check rtl rtl-test rtl-synth logic-smoke pytest layout-lvs-klayout layout-drc-klayout kit-rules
+	@$(MAKE) --no-print-directory signoff; rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
 main: deps rtl
 	$(SIGNOFF) sim signoff/macsum.toml column --corner tt
 	$(SIGNOFF) sim signoff/macsum.toml step --corner tt
-	$(PYTHON) benches/plot_step.py build/signoff/macsum.sim.step/spec/step/tt/run.log docs/step_tt.png --corner tt
+	$(PYTHON) benches/plot_step.py build/signoff/macsum.sim.step/spec/step/tt/run.log doc/step_tt.png --corner tt

@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
-"""Types out the two whole-column benches with the logic in d_cosim, and their harness programs:
-benches/column.sp + benches/programs/column.prog and benches/decide.sp + benches/programs/decide.prog.
+"""Types out the whole-column decks with the logic in d_cosim, and their harness programs:
+benches/column.sp + benches/programs/column.prog, benches/decide.sp + benches/programs/decide.prog and
+benches/decide_short.sp + benches/programs/decide_short.prog (the two decide decks are run by the command
+bench benches/decide.py: the full one at a corner, the short one for a mismatch sample).
 
 Run: python3 benches/gen_cosim.py   (the outputs are committed beside this file)
 
-Both decks take the column netlist ($ROOT/column/column.sp), the bench clock, the kit tie cells and the DEC
+The decks take the column netlist ($ROOT/column/column.sp), the bench clock, the kit tie cells and the DEC
 load from head() of benches/gen_decks.py, and the logic from benches/include/logic.inc: the product logic
 (rtl/ctrl.sv, rtl/calib.sv) inside the bench harness (benches/harness/), built by `make rtl` into
-build/rtl/macsum_cosim.vvp, which runs the program named in the model card. Every column input comes from
+build/rtl/macsum_cosim.vvp (CAL_EVERY at ctrl's default, 13: no periodic search within a run; the decide
+decks) or build/rtl/macsum_cosim_cal5.vvp (CAL_EVERY = COLUMN_CAL_EVERY = 5: a periodic search every 32
+cycles; the column deck), which runs the program named in the model card. Every column input comes from
 the logic through a kit inverter; nothing in the deck drives the column otherwise. The harness checks each
 READ and COMPUTE against the program's expected bit; the decks add what the harness cannot see.
 
@@ -21,6 +25,7 @@ A case is one of
                                 refused (the specification leaves that decision undefined), so every
                                 COMPUTE is checked, with expected = s > thr
     ("reset",)                  RESET: reset pulse, then the calibration again
+    ("cal",)                    CAL: a search request (cal high for one rising edge)
 each followed by a note (a string) saying what it is for. build() turns a list into program commands
 (benches/program.py) and raises CaseError on anything else.
 
@@ -28,12 +33,17 @@ column (COLUMN_CASES, weights W_COLUMN = 0x96C3, ones in rows 0 1 6 7 9 10 12 15
   - power-up reset and calibration; the cells start (.ic) at the complement of the weights, the reference
     at 0x5AA5, so every write below flips its cell;
   - WRITE the 16 weights, then READ them back (8 reads of 1 and 8 of 0: design-review finding 10);
-  - COMPUTE at T = 1 (S = 0 with only zero-weight rows fired, S = 2), the first after reset, so ctrl writes
-    the reference's ones and then its zeros; then T = 15 with x = all ones (S = 8, 16 rows fired in both
-    columns);
+  - COMPUTE at T = 1 (S = 0 with only zero-weight rows fired), the first after reset, so ctrl writes the
+    reference's ones and then its zeros; a CAL right after it, which ctrl sees while it writes the
+    reference: the search waits for the held COMPUTE and starts the edge after it is issued; then T = 1,
+    S = 2 with the code of that search;
+  - the weights read back, then T = 15 with x = all ones (S = 8, 16 rows fired in both columns);
   - write then read of the opposite value in rows 4 (a 0) and 9 (a 1): WRITE, READ, WRITE back, READ, each
     read in the cycle right after its write (finding 4: a write that reached into the next cycle would show
     in that read);
+  - four COMPUTEs at T = 7 (S = 8 with x = all ones, 8 zero weights fired, and S = 6): the timer's request
+    comes 32 edges after the CAL's search ended, at the edge that takes the third; that one still runs,
+    the periodic search follows, and the fourth runs after it;
   - a WRITE (row 13 to 1) as the last command before a RESET, so the next calibration follows a write
     (finding 4), then READ of row 13 (the write was done before the reset) and COMPUTE at T = 8 with S = 7
     and S = 9 (x = all ones, 7 zero weights fired: finding 5), which need the new trim.
@@ -42,7 +52,8 @@ column (COLUMN_CASES, weights W_COLUMN = 0x96C3, ones in rows 0 1 6 7 9 10 12 15
   release in two flip-flops; no column operation runs in between, and every cycle precharges.
   errors = wrong decisions counted by the harness (255 on a harness ERROR or an unfinished program)
   + cells whose Q ends on the wrong side of vdd/2 (compute column against the weights written, reference
-  column against T ones for the last threshold) + decisions found off their scheduled cycle (see below).
+  column against T ones for the last threshold) + decisions and searches found off their scheduled cycles
+  (see below).
 
 decide (DECIDE_CASES, weights W_DECIDE = 0xAD52 by .ic, ones in rows 1 4 6 8 10 11 13 15; 3 ones in the low
 byte, 5 in the high byte): S = T - 1 and S = T + 1 for every T = 1..15, 30 decisions, the expected bit
@@ -59,18 +70,28 @@ fail the next one). P (rows fired) varies: P = S, P = 16 and between; rows vary.
   - ctrl writes the reference on each change of T (its .ic, 0xFFFE, is the complement of what the first
     threshold writes).
   wrong = wrong decisions counted by the harness (255 on a harness ERROR or an unfinished program)
-  + decisions found off their scheduled cycle.
+  + decisions and searches found off their scheduled cycles.
+
+decide_short (DECIDE_SHORT_CASES, weights W_SHORT = 0x0000 by .ic, the reference's .ic as decide's): the
+deck of the 40 mismatch samples. The calibration, then S = T - 1 and S = T + 1 at T = 1, 8 and 15, each with
+x = all ones and exactly S ones stored, so that 16 - S zero cells are fired in the compute column and 16 - T
+in the reference (the most any sum allows; finding 5). The 16 WRITEs between the decisions each add a one
+(rows spread over the column), so the expected bit alternates 0, 1. Same figures as decide.
 
 Schedule and margins
 --------------------
-schedule() works out, from the latencies documented in rtl/ctrl.sv and benches/harness/macsum_harness.sv,
-the rising edge after which each operation is performed (edge n at t = n tclk: head()'s clock rises at
-tclk, 2 tclk, ...): rst_n rises at edge 1; ctrl takes the first command at edge 17 (cal_done at the 14th
-edge after rst_n rises, the harness presents at the next one); a command taken at edge a is performed after
-a + 1 and its decision lands in result at a + 2; a COMPUTE whose threshold differs from the reference's is
-performed one edge later (two after a reset: ones, then zeros), and ctrl takes nothing meanwhile; a RESET
-waits until the last decision is compared and two edges have passed since the last command was taken,
-holds rst_n low for one cycle, and the first command after it is taken 16 edges after rst_n rises.
+schedule() works out the rising edge after which each operation is performed (edge n at t = n tclk:
+head()'s clock rises at tclk, 2 tclk, ...), and searches() when each search runs, from _model(): the harness
+and ctrl with calib stepped edge by edge as far as the timing goes (tests/test_gen_cosim.py holds it to the
+logic itself in Icarus). In short: rst_n rises at edge 1; the search after it ends at edge 15 and ctrl takes
+the first command at edge 17; a command taken at edge a is performed after a + 1 and its decision lands in
+result at a + 2; a COMPUTE whose threshold differs from the reference's is performed one edge later (two
+after a reset: ones, then zeros), and ctrl takes nothing meanwhile; a CAL raises cal at the edge where the
+line before was taken, and ctrl sees it at the next; a search request (a CAL, or 2^CAL_EVERY edges after a
+search ended) raises busy at the edge after, the search starts at the first edge where no command is in
+flight or held, and ends 12 edges later; a RESET waits until the last decision is compared and two edges
+have passed since the last command was taken, holds rst_n low for one cycle, and the first command after
+it is taken 16 edges after rst_n rises.
 At each checked decision the deck measures the SAE rise after that edge and checks that it lies in that high
 phase and that the column's inputs there (x0..x15, r0..r15, wr, rd after the kit inverters) are those of the
 operation: a decision that fails either counts in errors / wrong (schedule_misses), so a wrong schedule
@@ -79,8 +100,10 @@ cannot pass with margins taken in the wrong cycles. Every meas has a level that 
   margin (mV) = (V(INN side) - V(INP side)) at the SAE rise, signed so that positive points to the expected
   decision; INP = BLB_C; INN = BLB_R for a COMPUTE, BL_C for a READ. min_margin_mv is the smallest over the
   checked decisions (column: reads and computes; decide: computes); decide also prints margin_t15_mv.
-
-What was run, and the failures met, are listed at the end of this docstring.
+For each search the deck looks at the SAE rises of its first and last trial cycles: the first must be in
+its high phase with trim = 100000 (bit 5 on trial, nothing decided yet), no row fired, no write and no read;
+the last must be in its high phase with trim bit 0 set (still on trial). A search that fails either counts
+in schedule_misses as well.
 
 Failures met while writing these benches (cause, fix)
 -----------------------------------------------------
@@ -105,9 +128,8 @@ import program  # noqa: E402
 from gen_decks import ALL, ROWS, column_instance, flips_lines, head, ic_lines, therm  # noqa: E402
 
 TCLK = 8e-9                 # the benches' clock: writes need 8 ns at ss 1.0 V 85 C
-RELEASE_AT_POWER_UP = 1     # the harness releases rst_n at the first rising edge
 CAL_EDGES = 14              # rising edges from rst_n rising to cal_done (rtl/ctrl.sv)
-FIRST_TAKE = CAL_EDGES + 2  # ctrl takes the first command this many edges after rst_n rises
+DEFAULT_CAL_EVERY = 13      # ctrl's default (rtl/ctrl.sv, rtl/notes.md)
 T_BRIDGE = 0.631e-9         # clk edge to a status net (err, done) crossing vdd/2 (logic.inc)
 T_TAIL = 2e-9               # run on this long after `done` is launched
 PROGRAM_DIR = os.path.join(HERE, "programs")
@@ -177,6 +199,8 @@ def build(cases, weights):
                 cmds.append(program.compute_op(x, thr, w))
             elif kind == "reset" and not args:
                 cmds.append(program.reset_op())
+            elif kind == "cal" and not args:
+                cmds.append(program.cal_op())
             else:
                 raise CaseError("unknown kind or wrong number of fields")
         except (CaseError, program.ProgramError) as error:
@@ -186,12 +210,15 @@ def build(cases, weights):
 
 W_COLUMN = rows(0, 1, 6, 7, 9, 10, 12, 15)          # 0x96C3
 REF_IC_COLUMN = 0x5AA5
+COLUMN_CAL_EVERY = 5                                # the column bench's logic: a periodic search every 32 cycles
+_S6_T7 = rows(0, 1, 6, 7, 9, 10) | rows(2, 3)       # S = 6 with two zero weights fired
 COLUMN_CASES = (
     [("write", r, (W_COLUMN >> r) & 1, "the weights, each write flipping its cell") for r in range(ROWS)]
-    + [("read", r, "read back, 8 ones and 8 zeros (finding 10)") for r in range(ROWS)]
     + [("compute", rows(2, 3, 4, 5), 1, 0, "T = 1, S = 0: zero-weight rows only; reference written after reset"),
-       ("compute", rows(0, 1, 8), 1, 2, "T = 1, S = 2"),
-       ("compute", ALL, 15, 8, "T = 15: reference of 15 ones, 16 rows fired in both columns"),
+       ("cal", "search request while ctrl writes the reference: the search waits for the held COMPUTE"),
+       ("compute", rows(0, 1, 8), 1, 2, "T = 1, S = 2, with the code of that search")]
+    + [("read", r, "read back, 8 ones and 8 zeros (finding 10)") for r in range(ROWS)]
+    + [("compute", ALL, 15, 8, "T = 15: reference of 15 ones, 16 rows fired in both columns"),
        ("write", 4, 1, "write then read of the opposite value (finding 4): row 4 holds 0"),
        ("read", 4, "read 1 right after its write"),
        ("write", 4, 0, "row 4 back to 0"),
@@ -200,6 +227,10 @@ COLUMN_CASES = (
        ("read", 9, "read 0 right after its write"),
        ("write", 9, 1, "row 9 back to 1"),
        ("read", 9, "read 1 right after its write"),
+       ("compute", ALL, 7, 8, "T = 7, S = 8, x = all ones, 8 zero weights fired"),
+       ("compute", _S6_T7, 7, 6, "T = 7, S = 6"),
+       ("compute", ALL, 7, 8, "T = 7, S = 8, taken at the edge of the periodic request: it still runs"),
+       ("compute", _S6_T7, 7, 6, "T = 7, S = 6, after the periodic search"),
        ("write", 13, 1, "last write before the reset (finding 4): row 13 to 1"),
        ("reset", "the calibration again, after a write"),
        ("read", 13, "the write before the reset was done"),
@@ -251,6 +282,27 @@ DECIDE_CASES = [
 ]
 
 
+W_SHORT = 0x0000                                    # no ones: S = 0 with all 16 rows fired
+REF_IC_SHORT = REF_IC_DECIDE
+_ONES_ORDER = (15, 0, 8, 7, 3, 12, 4, 11, 1, 14, 5, 10, 2, 13, 6, 9)   # rows written to 1, spread over the column
+
+
+def _short_cases():
+    """S = T - 1 and T + 1 at T = 1, 8 and 15, each with x = all ones and exactly S ones stored: 16 - S zero
+    cells fired, the most any sum allows; the ones are written between the decisions."""
+    cases, ones = [], 0
+    for thr in (1, 8, 15):
+        for s in (thr - 1, thr + 1):
+            while ones < s:
+                cases.append(("write", _ONES_ORDER[ones], 1, f"{ones + 1} one" + ("s" if ones else "")))
+                ones += 1
+            cases.append(("compute", ALL, thr, s, f"T = {thr}, S = {s}, x = all ones, {16 - s} zero cells fired"))
+    return cases
+
+
+DECIDE_SHORT_CASES = _short_cases()
+
+
 # ---------------------------------------------------------------------------------------------------------
 # schedule
 
@@ -270,67 +322,163 @@ class Op:
         return self.cmd.op in (program.READ, program.COMPUTE)
 
 
-def schedule(cmds):
-    """The Op of every command, and the edge whose falling edge sets `done` (the program's end).
+def schedule(cmds, cal_every=None):
+    """The Op of every command, and the edge whose falling edge sets `done` (the program's end), from the
+    edge-by-edge model in _model() with CAL_EVERY = cal_every (default DEFAULT_CAL_EVERY). Edge n is at
+    t = n tclk. Raises ProgramError for anything that is not a list of program Commands, for a RESET with
+    x > 0 (a reset during a search, not modelled) and for a CAL_EVERY outside 4..30."""
+    ops, end, _ = _model(cmds, DEFAULT_CAL_EVERY if cal_every is None else cal_every)
+    return ops, end
 
-    Raises ProgramError for anything that is not a list of program Commands."""
+
+def searches(cmds, cal_every=None):
+    """The searches of a program in the same model: (first edge, end edge, kind) each, kind "reset" (its
+    first edge is the one where rst_n rose), "cal" or "periodic"; a search that starts at edge s ends at
+    s + 12, and its trial codes are launched at the falling edges after s .. s + 11."""
+    return _model(cmds, DEFAULT_CAL_EVERY if cal_every is None else cal_every)[2]
+
+
+def _model(cmds, cal_every):
+    """The harness (benches/harness/macsum_harness.sv) and ctrl with calib (rtl/ctrl.sv, rtl/calib.sv),
+    edge by edge, as far as the timing goes: at each rising edge e, the values after edge e - 1 give
+    those after e. Returns (ops, end, searches)."""
     cmds = list(cmds)
     for c in cmds:
         if not isinstance(c, program.Command):
             raise program.ProgramError(f"{c!r} is not a Command")
-    release = RELEASE_AT_POWER_UP
-    take = release + FIRST_TAKE          # next edge at which ctrl can take a command
-    last_taken = None                    # edge of the last command taken since the last reset
-    last_result = None                   # edge where the last decision lands in result
-    ref_t = None                         # threshold held in the reference (None after reset)
+        if c.op == program.RESET and c.x != 0:
+            raise program.ProgramError("the schedule does not model a RESET with x > 0")
+    if isinstance(cal_every, bool) or not isinstance(cal_every, int) or not 4 <= cal_every <= 30:
+        raise program.ProgramError(f"CAL_EVERY = {cal_every!r} is not an integer in 4..30")
+    top = (1 << cal_every) - 1
+    decides = (program.READ, program.COMPUTE)
+    taken, perform, found = {}, {}, []
+    # the harness
+    hs, rcount, pc, presenting, cal, cal_left, cal_edge, quiet = "reset", 1, 0, None, False, 0, -10, 2
+    h_ref = None                  # the threshold the harness expects in the reference (None: unknown)
+    due = []                      # (edge where a decision lands in result, command), compared at the fall after
+    done = None                   # the edge whose rising or falling edge sets done
+    # ctrl and calib
+    release = None                # edge at which rst_n rose (None: rst_n low)
+    state, ref_t, held = "idle", None, None
+    search_first, search_end, kind = 0, 10 ** 9, "reset"    # searching after edge n while n < search_end
+    cal_done, req, req_kind, tick, cal_q = False, False, None, 0, True
+    e = 0
+    while done is None:
+        e += 1
+        if e > 100000:
+            raise program.ProgramError("the program does not end in the model")
+        srch = e - 1 < search_end
+        busy = srch or req or state != "idle"
+        # ---- ctrl and calib (rst_i, ctrl's synchronised reset, is high after release + 2)
+        n_state, n_req, n_tick, n_cal_q, n_cal_done = state, req, tick, cal_q, cal_done
+        if release is not None and e - 1 >= release + 2:
+            idle = state == "idle"
+            if idle and not busy:
+                if presenting is not None:
+                    c = cmds[presenting]
+                    taken[presenting] = e
+                    if c.op == program.COMPUTE and c.thr != ref_t:
+                        n_state = "zero" if ref_t is None and c.thr != 0 else "comp"
+                        held = presenting
+                    else:
+                        perform[presenting] = e + 1
+                    if c.op == program.COMPUTE:
+                        ref_t = c.thr
+            elif state == "zero":
+                n_state = "comp"
+            elif state == "comp":
+                perform[held] = e + 1
+                n_state, held = "idle", None
+            start = req and idle and not srch
+            rise = cal and not cal_q
+            expire = not srch and not req and tick == top
+            if srch and e == search_end:
+                found.append((search_first, search_end, kind))
+                n_cal_done = True
+            if start:
+                search_first, search_end, kind = e, e + 12, req_kind
+            if not req and (rise or expire):
+                req_kind = "cal" if rise else "periodic"
+            n_req = False if start else (req or rise or expire)
+            n_tick = 0 if (srch or req) else (tick + 1) & top
+            n_cal_q = cal
+        # ---- the harness
+        n_cal = cal
+        if cal_left > 0:
+            cal_left -= 1
+            if cal_left == 0:
+                n_cal = False
+        if hs == "end":
+            done = e
+        pull = start_run = False
+        if hs == "reset":
+            if rcount > 1:
+                rcount -= 1
+            else:
+                release, hs = e, "cal"
+                search_first, search_end, kind = e, e + CAL_EDGES, "reset"
+        elif hs == "cal" and cal_done and not busy:
+            hs, start_run = "run", True
+        if hs == "run" and not busy and done is None:
+            due = [d for d in due if d[0] >= e]
+            if presenting is not None:
+                c = cmds[presenting]
+                if taken.get(presenting) != e:
+                    raise program.ProgramError(f"model: command {presenting} taken at {taken.get(presenting)}, "
+                                               f"the harness says {e}")
+                if c.op in decides:
+                    delay = 0
+                    if c.op == program.COMPUTE:
+                        delay = (2 if c.thr != 0 else 1) if h_ref is None else int(c.thr != h_ref)
+                        h_ref = c.thr
+                    due.append((e + delay + 2, presenting))
+            quiet = 0 if presenting is not None else min(quiet + 1, 2)
+            presenting = None
+            if pc < len(cmds):
+                c = cmds[pc]
+                if c.op == program.RESET:
+                    if not due and quiet == 2 and e > cal_edge + 1:
+                        pull = True
+                        taken[pc], perform[pc] = e, e + 1
+                        pc += 1
+                elif c.op == program.CAL:
+                    n_cal, cal_left, cal_edge = True, c.x, e
+                    taken[pc], perform[pc] = e, e + 1
+                    pc += 1
+                else:
+                    presenting = pc
+                    pc += 1
+            elif not due and e > cal_edge + 1:
+                hs = "end"
+        cal = n_cal
+        state, req, tick, cal_q, cal_done = n_state, n_req, n_tick, n_cal_q, n_cal_done
+        if pull:
+            hs, rcount, cal, cal_left, h_ref = "reset", 1, False, 0, None
+            release, state, ref_t, held = None, "idle", None, None
+            search_first, search_end, kind = e, 10 ** 9, "reset"
+            cal_done, req, req_kind, tick, cal_q = False, False, None, 0, True
+        # the falling edge after e: the decision due at e is compared; the last one ends the program
+        if done is None and hs == "run" and due and due[0][0] == e:
+            due = due[1:]
+            if not due and presenting is None and pc >= len(cmds):
+                done = e
+    for at, i in due:
+        raise program.ProgramError(f"model: the decision of command {i} is still pending at the end")
     ops = []
     for i, c in enumerate(cmds):
-        if c.op == program.RESET:
-            # the harness looks at a RESET at the edge of the last take and every edge after; it needs
-            # the decisions compared (the edge after the last result) and two edges with nothing taken
-            at = take - 1 if last_taken is None else last_taken
-            if last_taken is not None:
-                at = max(at, last_taken + 2)
-            if last_result is not None:
-                at = max(at, last_result + 1)
-            release = at + 1
-            ops.append(Op(i, c, at, release))
-            take = release + FIRST_TAKE
-            last_taken = last_result = ref_t = None
-            continue
-        a = take
+        if i not in taken or i not in perform:
+            raise program.ProgramError(f"model: command {i} is never performed")
+        a, n = taken[i], perform[i]
         if c.op == program.COMPUTE:
-            p = popcount(c.x)
-            if ref_t is None:
-                extra = 2 if c.thr != 0 else 1     # after reset: ones [0, T), then zeros [T, 16)
-            else:
-                extra = 0 if c.thr == ref_t else 1
-            ref_t = c.thr
-            perform = a + 1 + extra
-            ops.append(Op(i, c, a, perform, x=c.x, r=therm(max(p, c.thr))))
-            take = perform
-            last_result = perform + 1
+            ops.append(Op(i, c, a, n, x=c.x, r=therm(max(popcount(c.x), c.thr))))
         elif c.op == program.READ:
-            ops.append(Op(i, c, a, a + 1, x=onehot(c.wrow), rd=1))
-            take = a + 1
-            last_result = a + 2
+            ops.append(Op(i, c, a, n, x=onehot(c.wrow), rd=1))
         elif c.op == program.WRITE:
-            ops.append(Op(i, c, a, a + 1, x=onehot(c.wrow)))
-            take = a + 1
-        else:                                       # NOP
-            ops.append(Op(i, c, a, a + 1))
-            take = a + 1
-        last_taken = a
-    # done: at the falling edge after the last result when the program ends in a decision; else at the
-    # rising edge after the last take, whose operation ends at the falling edge after that edge (a
-    # program that ends in a RESET: at the edge of the first take after its calibration)
-    if cmds and cmds[-1].op in (program.READ, program.COMPUTE):
-        end = ops[-1].perform + 1
-    elif cmds and cmds[-1].op == program.RESET:
-        end = take
-    else:
-        end = (take - 1 if last_taken is None else last_taken) + 1
-    return ops, end
+            ops.append(Op(i, c, a, n, x=onehot(c.wrow)))
+        else:
+            ops.append(Op(i, c, a, n))
+    return ops, done, found
 
 
 def t_stop(end):
@@ -345,7 +493,7 @@ PORTS = {**{f"x{i}": f"x{i}" for i in range(ROWS)}, **{f"r{i}": f"r{i}" for i in
          **{n: n for n in ("wr", "dc", "dr", "rd")}, **{f"t{k}": f"t{k}" for k in range(6)}}
 
 
-def cosim_head(name, title, end):
+def cosim_head(name, title, end, cal_every):
     """head() of gen_decks with this generator named and the run's own length."""
     lines = head(f"{name}: {title} (generated by benches/gen_cosim.py)", "8n", end)
     out = []
@@ -353,7 +501,7 @@ def cosim_head(name, title, end):
         if line.startswith("* Generated by"):
             out += ["* Generated by benches/gen_cosim.py (head() from benches/gen_decks.py); do not edit.",
                     "* The case list, the schedule of each decision and the figures are described there. The",
-                    "* logic runs from build/rtl/macsum_cosim.vvp (make rtl) with benches/programs/"
+                    f"* logic runs from build/rtl/{vvp_name(cal_every)} (make rtl) with benches/programs/"
                     f"{name}.prog."]
             continue
         elif line.startswith(".csparam tstop"):
@@ -362,17 +510,33 @@ def cosim_head(name, title, end):
     return out
 
 
-def logic_lines(name):
+def vvp_name(cal_every):
+    """The logic build of mk/rtl.mk for a CAL_EVERY: ctrl's default, or the column bench's."""
+    if cal_every == DEFAULT_CAL_EVERY:
+        return "macsum_cosim.vvp"
+    if cal_every == COLUMN_CAL_EVERY:
+        return f"macsum_cosim_cal{cal_every}.vvp"
+    raise CaseError(f"mk/rtl.mk builds no logic with CAL_EVERY = {cal_every}")
+
+
+def logic_lines(name, cal_every):
+    what = "ctrl's default" if cal_every == DEFAULT_CAL_EVERY else "the bench's own"
     return [
-        "* the logic: harness + ctrl + calib in d_cosim (benches/include/logic.inc), running the program",
+        "* the logic: harness + ctrl + calib in d_cosim (benches/include/logic.inc), running the program;",
+        f"* CAL_EVERY = {cal_every} ({what}: a periodic search every {1 << cal_every} cycles)",
         ".model macsum_logic d_cosim simulation=\"ivlng\" delay={logic_delay}",
-        f"+ sim_args=[\"$ROOT/build/rtl/macsum_cosim.vvp\" \"+prog:$ROOT/benches/programs/{name}.prog\"]",
+        f"+ sim_args=[\"$ROOT/build/rtl/{vvp_name(cal_every)}\" \"+prog:$ROOT/benches/programs/{name}.prog\"]",
         ".include $ROOT/benches/include/logic.inc",
     ]
 
 
 def word_let(name, prefix):
     terms = " + ".join(f"{1 << i}*(v({prefix}{i}) gt vh)" for i in range(ROWS))
+    return f"let {name} = {terms}"
+
+
+def bits_let(name, nets):
+    terms = " + ".join(f"{1 << k}*(v({net}) gt vh)" for k, net in enumerate(nets))
     return f"let {name} = {terms}"
 
 
@@ -411,6 +575,29 @@ def decision_lines(ops, t15=False):
     return c
 
 
+def search_lines(found):
+    """Per search: its first trial (code 32, no row fired, no write or read) and its last (bit 0 set) at the
+    SAE rises of the cycles the schedule gives them; a search off its cycles counts in schedule_misses."""
+    c = []
+    for k, (first, last_edge, kind) in enumerate(found):
+        # the first trial is launched at the falling edge after the search's first edge (after reset: after
+        # release + 2, when ctrl's synchronised reset ends) and decided in the cycle after the next rise
+        n1 = first + (3 if kind == "reset" else 1)
+        n2 = n1 + 11
+        c += [f"* search {k} ({kind}): first trial decided after edge {n1}, last after edge {n2}",
+              f"meas tran sa{k} when v(xcol.sae)=$&vh rise=1 td={n1 * TCLK:.4e}",
+              f"meas tran sta{k} find tw at=sa{k}",
+              f"meas tran sxa{k} find xw at=sa{k}",
+              f"meas tran sra{k} find rw at=sa{k}",
+              f"meas tran sca{k} find cw at=sa{k}",
+              f"meas tran sb{k} when v(xcol.sae)=$&vh rise=1 td={n2 * TCLK:.4e}",
+              f"meas tran stb{k} find v(t0) at=sb{k}",
+              f"let schedule_misses = schedule_misses + ((((sa{k} gt {(n1 + 0.5) * TCLK:.4e}) + "
+              f"(abs(sta{k} - 32) gt 0.5)) + ((sxa{k} gt 0.5) + (sra{k} gt 0.5) + (sca{k} gt 0.5)) + "
+              f"((sb{k} gt {(n2 + 0.5) * TCLK:.4e}) + (stb{k} lt vh))) gt 0)"]
+    return c
+
+
 # Simulator tolerances of the two d_cosim decks. With an XSPICE 'A' device in the deck, ngspice cuts trtol from
 # 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"), which the decks without logic do not get; and the
 # [spice] options' reltol of 1e-4 serves the offset bench's 0.03 mV searches. Here: ngspice's default reltol and
@@ -420,12 +607,13 @@ TOLERANCE_LINES = ["* tolerances: reltol 1e-3, trtol 7 (see benches/gen_cosim.py
                    "option reltol=1e-3", "set xtrtol=7"]
 
 
-def deck(name, title, cmds, wc_ic, wr_ic, final=None, t15=False, figure="errors"):
+def deck(name, title, cmds, wc_ic, wr_ic, final=None, t15=False, figure="errors", cal_every=DEFAULT_CAL_EVERY):
     """The deck of one bench. final = (compute weights, reference weights) expected in the cells at the
-    end, or None for no cell check."""
-    ops, end = schedule(cmds)
-    lines = cosim_head(name, title, end)
-    lines += logic_lines(name)
+    end, or None for no cell check; cal_every: CAL_EVERY of the logic build it runs."""
+    ops, end = schedule(cmds, cal_every)
+    found = searches(cmds, cal_every)
+    lines = cosim_head(name, title, end, cal_every)
+    lines += logic_lines(name, cal_every)
     lines.append(column_instance(PORTS))
     lines += ic_lines(wc_ic, wr_ic)
     logic_nets = ([f"x{i}" for i in range(ROWS)] + [f"r{i}" for i in range(ROWS)] + ["wr", "rd"]
@@ -437,8 +625,10 @@ def deck(name, title, cmds, wc_ic, wr_ic, final=None, t15=False, figure="errors"
     c = [".control", "set num_threads=1"] + TOLERANCE_LINES + ["save " + " ".join(save), "tran 50p $&tstop",
          "let vh = v(vdd)[0] / 2", "let n = length(time) - 1",
          "* column inputs as words, for the schedule check",
-         word_let("xw", "x"), word_let("rw", "r"), "let cw = (v(wr) gt vh) + 2*(v(rd) gt vh)"]
+         word_let("xw", "x"), word_let("rw", "r"), "let cw = (v(wr) gt vh) + 2*(v(rd) gt vh)",
+         bits_let("tw", [f"t{k}" for k in range(6)])]
     c += decision_lines(ops, t15)
+    c += search_lines(found)
     c += ["* the harness: wrong decisions (err0 = LSB); 255 when it never finished (an ERROR keeps done low)",
           bits_at_end("harness_errors", [f"err{k}" for k in range(8)]),
           "let prog_done = v(done)[n] gt vh",
@@ -460,8 +650,9 @@ def deck(name, title, cmds, wc_ic, wr_ic, final=None, t15=False, figure="errors"
 def column_bench():
     cmds, w_end = build(COLUMN_CASES, W_COLUMN)
     thr_end = [c.thr for c in cmds if c.op == program.COMPUTE][-1]
-    lines, ops, end = deck("column", "whole column with the logic: write, read back, compute, reset after a "
-                           "write", cmds, ALL ^ W_COLUMN, REF_IC_COLUMN, final=(w_end, therm(thr_end)))
+    lines, ops, end = deck("column", "whole column with the logic: write, read back, compute, search on a "
+                           "request and a periodic one, reset after a write", cmds, ALL ^ W_COLUMN, REF_IC_COLUMN,
+                           final=(w_end, therm(thr_end)), cal_every=COLUMN_CAL_EVERY)
     return lines, cmds, ops, end
 
 
@@ -472,7 +663,15 @@ def decide_bench():
     return lines, cmds, ops, end
 
 
-BENCHES = {"column": column_bench, "decide": decide_bench}
+def decide_short_bench():
+    cmds, _ = build(DECIDE_SHORT_CASES, W_SHORT)
+    lines, ops, end = deck("decide_short", "S = T - 1 and T + 1 at T = 1, 8, 15 with the most zero cells fired, "
+                           "after calibration (the mismatch samples' deck)", cmds, W_SHORT, REF_IC_SHORT,
+                           t15=True, figure="wrong")
+    return lines, cmds, ops, end
+
+
+BENCHES = {"column": column_bench, "decide": decide_bench, "decide_short": decide_short_bench}
 
 
 def main():

@@ -3,8 +3,9 @@
 
 One run is one corner or one mismatch sample: every simulation of the run goes through ONE ngspice process in
 pipe mode, so the mismatch draw stays the same. Each decision is one short transient: both inputs start at VDD,
-move to their levels with a real edge through a bitline-like source (ideal source, 3 kOhm, 30 fF), and SAE rises
-through a kit buffer. The offset is the input difference vd = V(INP) - V(INN) at which DEC flips (DEC = 1 for
+move to their levels with a real edge through a source resistance onto a bitline's capacitance (86 fF), are cut
+loose from their sources before SAE rises through a kit buffer, and float through the decision as the bitlines do
+(so the pair's kickback moves them). The offset is the input difference vd = V(INP) - V(INN) at which DEC flips (DEC = 1 for
 vd below it), found by a binary search of fixed step count.
 
 Common modes: count n puts the higher input at VDD - n * step, step = min(30 mV, 0.45 VDD / 16): the largest
@@ -16,7 +17,9 @@ after the SAR at counts 0, 1, 8, 15), reach_ratio (count 16 over count 0), code;
 off_code63_mv, lsb_mv, residual_count<n>_mv, t_decide_ps and t_decide_count15_ps (SAE to DEC, 50 % to 50 %, 5 mV
 beyond the trimmed offset), energy_fj (the sense amplifier's supply over one cycle, times VDD), drift_temp_mv,
 drift_vdd_mv and drift_residual_mv (the SAR's code used at the other temperature / supply end, counts 0 and 15;
-drift_measured = 0 in their place when the latch cannot decide there), decisions and slow_decisions.
+drift_measured = 0 in their place when the latch cannot decide there), recal_temp_mv, recal_vdd_mv and
+recal_residual_mv (the code kept after 10 K and 5 % supply, the moves that recalibration bounds), decisions and
+slow_decisions.
 Exit status 1 when a simulation fails or its output cannot be read, 2 for a missing environment or file.
 Environment (signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_CORNER.
 """
@@ -27,8 +30,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-R_SOURCE = 3e3          # bitline-like source resistance (ohm)
-C_BITLINE = "30f"       # bitline load on each input (kit wire-load element)
+R_SOURCE = 1e3          # source resistance (ohm): 86 ps with the bitline, settled to 1e-4 before SAE
+C_BITLINE = "86f"       # a bitline's capacitance on each input (kit wire-load element)
 WINDOW_MV = 64.0        # offset search window: -64 .. +64 mV
 SEARCH_STEPS = 12       # 128 mV / 2^12 = 0.031 mV resolution
 NARROW_WINDOW_MV = 16.0 # residual searches: -16 .. +16 mV first (the wide window when outside it)
@@ -40,11 +43,14 @@ BITS = 6
 MID_CODE = 32
 T_IN0, T_IN1 = 0.1e-9, 0.2e-9      # input edge (bitlines move from VDD to their level)
 T_SAE = 1.0e-9                    # SAE rise at the source (about 10 RC after the input edge)
+T_FLOAT = 0.1e-9                  # inputs cut loose this long before SAE rises
 T_EVAL = 4e-9                     # DEC is read this long after SAE rises
 T_EVAL_LONG = 10e-9              # second look when the latch is still resolving (input at its trip point)
 OVERDRIVE_MV = 5.0                # decision-time and energy run: inputs this far beyond the trimmed offset
 TEMP_EXTREMES = (-20.0, 85.0)
 VDD_EXTREMES = (1.0, 1.32)
+RECAL_DT = 10.0                   # temperature move that recalibration bounds (K)
+RECAL_DV = 0.05                   # supply move that recalibration bounds (fraction)
 
 
 class BenchError(RuntimeError):
@@ -228,6 +234,17 @@ def opposite(value, extremes):
     return [low, high]
 
 
+def recal_moves(temp, vdd):
+    """The moves that recalibration bounds, kept inside the range: -10 K (+10 K at the cold end) and +5 % supply
+    (-5 % where +5 % leaves the range). Returns (temperature, supply) after each move."""
+    low_t, high_t = TEMP_EXTREMES
+    t = temp - RECAL_DT if temp - RECAL_DT >= low_t else temp + RECAL_DT
+    v = vdd * (1 + RECAL_DV) if vdd * (1 + RECAL_DV) <= VDD_EXTREMES[1] + 1e-9 else vdd * (1 - RECAL_DV)
+    if not (low_t <= t <= high_t and VDD_EXTREMES[0] - 1e-9 <= v <= VDD_EXTREMES[1] + 1e-9):
+        raise ValueError(f"no move inside the range from {temp} C, {vdd} V")
+    return t, v
+
+
 # ---------------------------------------------------------------- ngspice session
 
 class Session:
@@ -298,9 +315,14 @@ class Bench:
             f"vsa vdda 0 {v}",
             f"vp sp 0 pwl(0 {v} 1n {v})",
             f"vn sn 0 pwl(0 {v} 1n {v})",
-            f"rp sp inp {R_SOURCE:g}",
-            f"rn sn inr {R_SOURCE:g}",
-            f"rb sn inb {R_SOURCE:g}",
+            f"rp sp spr {R_SOURCE:g}",
+            f"rn sn snr {R_SOURCE:g}",
+            f"rb sn sbr {R_SOURCE:g}",
+            "vfl fl 0 pwl(0 1 1n 1)",
+            "sp spr inp fl 0 swin",
+            "sn snr inr fl 0 swin",
+            "sb sbr inb fl 0 swin",
+            ".model swin sw vt=0.5 vh=0.1 ron=1 roff=1e15",
             f"xcp inp 0 cparasitic c={C_BITLINE}",
             f"xcn inr 0 cparasitic c={C_BITLINE}",
             f"xcb inb 0 cparasitic c={C_BITLINE}",
@@ -364,7 +386,8 @@ class Bench:
         t_end = T_SAE + t_eval
         self.run(f"alter @vp[pwl] = {pwl([(0, v), (T_IN0, v), (T_IN1, vinp), (t_end, vinp)])}\n"
                  f"alter @vn[pwl] = {pwl([(0, v), (T_IN0, v), (T_IN1, vinn), (t_end, vinn)])}\n"
-                 f"alter @vsae[pwl] = {pwl([(0, 0), (T_SAE, 0), (T_SAE + 50e-12, v), (t_end, v)])}")
+                 f"alter @vsae[pwl] = {pwl([(0, 0), (T_SAE, 0), (T_SAE + 50e-12, v), (t_end, v)])}\n"
+                 f"alter @vfl[pwl] = {pwl([(0, 1), (T_SAE - T_FLOAT, 1), (T_SAE - T_FLOAT + 10e-12, 0), (t_end, 0)])}")
         self.run(f"tran 10p {t_end:.6g}")
         out = self.run("let dd = v(dec)[length(time)-1]\nlet dop = v(xdut.op)[length(time)-1]\n"
                        "let don = v(xdut.on)[length(time)-1]\nprint dd\nprint dop\nprint don\ndestroy all")
@@ -402,7 +425,7 @@ class Bench:
         cm = self.cm(count)
         period, high = T_SAE + T_EVAL + 2e-9, T_EVAL
         vds = [offset + OVERDRIVE_MV * 1e-3, offset - OVERDRIVE_MV * 1e-3, offset + OVERDRIVE_MV * 1e-3]
-        inp, inn, sae = [(0, v)], [(0, v)], [(0, 0)]
+        inp, inn, sae, fl = [(0, v)], [(0, v)], [(0, 0)], [(0, 1)]
         for k, vd in enumerate(vds):
             start = k * period
             a, b = input_levels(cm, vd)
@@ -410,13 +433,16 @@ class Bench:
             inn += [(start + T_IN0, inn[-1][1]), (start + T_IN1, b)]
             sae += [(start + T_SAE, 0), (start + T_SAE + 50e-12, v), (start + T_SAE + high, v),
                     (start + T_SAE + high + 50e-12, 0)]
+            fl += [(start + T_SAE - T_FLOAT, 1), (start + T_SAE - T_FLOAT + 10e-12, 0), (start + T_SAE + high, 0),
+                   (start + T_SAE + high + 10e-12, 1)]
         t_end = len(vds) * period
         table = self.folder / "timing.dat"
         if table.exists():
             table.unlink()
         self.run(f"alter @vp[pwl] = {pwl(inp + [(t_end, inp[-1][1])])}\n"
                  f"alter @vn[pwl] = {pwl(inn + [(t_end, inn[-1][1])])}\n"
-                 f"alter @vsae[pwl] = {pwl(sae + [(t_end, 0)])}")
+                 f"alter @vsae[pwl] = {pwl(sae + [(t_end, 0)])}\n"
+                 f"alter @vfl[pwl] = {pwl(fl + [(t_end, 1)])}")
         self.run(f"tran 5p {t_end:.6g}")
         self.run(f"wrdata {table} v(sae) v(dec) i(vsa)\ndestroy all")
         time, (vsae, vdec, isa) = read_table(table, 3)
@@ -474,6 +500,15 @@ def main():
         out["energy_fj"] = energy * 1e15
         t_dec15, _ = bench.timing_and_energy(res[RES_COUNTS.index(15)], 15)
         out["t_decide_count15_ps"] = t_dec15 * 1e12
+        # code found here, kept after the moves that recalibration bounds (counts 0 and 15)
+        t_move, v_move = recal_moves(temp, vdd)
+        bench.set_temp(t_move)
+        out["recal_temp_mv"] = worst_abs(bench.residual(DRIFT_COUNTS)) * 1e3
+        bench.set_temp(temp)
+        bench.set_supply(v_move)
+        out["recal_vdd_mv"] = worst_abs(bench.residual(DRIFT_COUNTS)) * 1e3
+        bench.set_supply(vdd)
+        out["recal_residual_mv"] = max(out["recal_temp_mv"], out["recal_vdd_mv"])
         # code found here, used at the other temperature and supply extremes (counts 0 and 15)
         drift = {}
         try:

@@ -1,63 +1,75 @@
-* sense_amp: StrongARM latch sense amplifier with input select, 6-bit integration-node trim and NAND output latch.
-* Hand-written. IHP SG13G2, sg13_lv_nmos / sg13_lv_pmos. Junction areas follow the kit's own formulas for the
-* finger count (end diffusion 0.34 um, shared diffusion 0.38 um).
+* sense_amp: latch sense amplifier with current-source tail and switched trim
+* Hand-written. IHP SG13G2, sg13_lv_nmos / sg13_lv_pmos, rhigh.
+* Junction areas: given where a device has them; elsewhere the kit's own formula for the finger count.
 *
-* INP  compute bitline BLB_C (positive input of the comparison)
-* INR  reference bitline BLB_R, INB bitline BL_C; INN (internal GN) = RD ? INB : INR
-* SAE  low: reset (XP XN OP ON precharged to VDD); high: evaluate
-* T5..T0 trim code; bit k puts 2^k trim units on side P (XP, below INP's device) when Tk = 1, on side N when 0
-* DEC  1 when INP is below INN; held by the NAND latch from one decision until the next SAE rise
-*
-* Trim unit: an NMOS gate capacitor (w=0.15u l=0.13u a finger) whose gate is the integration node and whose
-* source and drain are driven by a trim inverter: driven low, the channel is inverted (about 0.30 fF);
-* driven high, only overlap and depletion remain (about 0.19 fF). The switched part (about 0.11 fF a finger) is
-* the trim unit. Every bit has one such device on each side, so the load is constant over the code.
+* INP  compute bitline BLB_C; INR reference bitline BLB_R; INB bitline BL_C
+* RD   0: INN = INR (compute, calibrate); 1: INN = INB (read)
+* SAE  low: reset; high: evaluate
+* T5..T0 trim code; higher code, more DEC = 1
+* DEC  1 when INP is below INN; held until the next decision
 .subckt sense_amp INP INR INB RD SAE T5 T4 T3 T2 T1 T0 DEC VDD VSS
 
-* ---- input select: transmission gates, all the same size so GP and GN see one on gate and one off gate each
-* sized for resistance at mid-rail at 1.0 V (about 20 kOhm at 0.55 V, ss 85 C), where both devices are near
-* threshold: the gate must follow the bitline and absorb the pair's kickback during integration
+* ---- input select
+* four equal gates, so GP and GN each see one on gate and one off gate. NMOS 3u, PMOS 6u: the pair's kick at
+* SAE must settle through them at count 15, 1.0 V; 1u/2u left 4 mV of mismatch there and no decision at ss -20 C
 XRDI RDB RD VDD VSS sa_inv
-* INP always on (matches the selected gate on the N side)
-XTPN INP VDD GP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTPP INP VSS GP VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-* matched off gate on GP (matches the unselected gate on GN); its far side is held at VDD so no bitline sees it
-XTDN VDD VSS GP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTDP VDD VDD GP VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-* INR selected when RD = 0
-XTRN INR RDB GN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTRP INR RD GN VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-* INB selected when RD = 1
-XTBN INB RD GN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTBP INB RDB GN VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* INP, always on
+XTPN INP VDD GP VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XTPP INP VSS GP VDD sg13_lv_pmos w=6u l=0.13u ng=6
+* matched off gate on GP, far side at VDD
+XTDN VDD VSS GP VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XTDP VDD VDD GP VDD sg13_lv_pmos w=6u l=0.13u ng=6
+* INR when RD = 0
+XTRN INR RDB GN VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XTRP INR RD GN VDD sg13_lv_pmos w=6u l=0.13u ng=6
+* INB when RD = 1
+XTBN INB RD GN VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XTBP INB RDB GN VDD sg13_lv_pmos w=6u l=0.13u ng=6
 
-* ---- StrongARM core
-* input pair: 10u/0.2u in 10 fingers. Area 2.0 um2 sets the pair's Vth mismatch (3.9 mV um: 3.9 mV sigma of the
-* difference); its width keeps it in moderate inversion at the tail's current: gm/ID 13.3 to 19.7 /V at VDD and
-* 14.6 to 26.7 /V at VDD - 0.45 V over the corners and both temperature ends (start of integration, schematic)
-XM1 XP GP S VSS sg13_lv_nmos w=10u l=0.2u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
-XM2 XN GN S VSS sg13_lv_nmos w=10u l=0.2u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
-* tail switch: narrow and longer than minimum so that it, not the pair, sets the current: 24 uA a side at
-* ss 1.0 V 85 C, 89 uA at ff 1.32 V -20 C (common mode VDD). Weak on purpose: a stronger tail (0.6u, 0.8u) ran the
-* integration nodes below the pair's saturation edge before the latch NMOS could follow, which left the latch
-* NMOS offset nearly undivided at common mode VDD and 1.0 V (see the design notes)
-XM0 S SAE VSS VSS sg13_lv_nmos w=0.4u l=0.3u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-* cross-coupled NMOS: 1.5u/0.5u. The long channel gives the lowest threshold of the kit's lv device (reverse
-* short-channel effect), so they conduct while the input pair is still saturated; the area (0.75 um2) holds their
-* Vth mismatch to 6.4 mV sigma, which the integration gain divides (0.7u/0.2u left about twice the offset)
+* ---- bias: constant-gm cell, I = n UT ln(8) / R
+* about 0.7 uA at sf_cold, 1.0 uA at ss_hot and tt, 1.4 uA at ff 1.0 V 85 C (operating point, schematic)
+* unit device of the tail mirror; L = 0.5u as the tail
+XBA VB VB VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
+* eight units (K = 8) over the resistor
+XBB PB VB RS VSS sg13_lv_nmos w=6u l=0.5u ng=8
+* 0.5u x 24u rhigh: sets the current near 1 uA, a tenth of an overhead of a decision's charge
+XRB RS VSS VSS rhigh w=0.5e-6 l=24e-6
+* 1:1 PMOS mirror, long for output resistance (supply move of 5 % moves the current little)
+XPA VB PB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
+XPB PB PB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
+* start-up: ST high while VB is low pulls PB down; weak pull-up (0.1 to 0.5 uA)
+XSU ST VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1
+XSD ST VB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XSK PB ST VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+* VB decoupling: 16 um2 of gate, against the tail's drain-gate kick at SAE
+XCB VSS VB VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+
+* ---- first stage
+* input pair 16u/0.18u: 2.9 um2 for about 3.3 mV sigma of the pair; W/L 89 keeps it near weak inversion, so
+* ID/gm and the trim's reach move little from count 0 to 16; L = 0.18u, not 0.13u, for the area
+XM1 XP GP S VSS sg13_lv_nmos w=16u l=0.18u ng=16
+XM2 XN GN S VSS sg13_lv_nmos w=16u l=0.18u ng=16
+* tail switch on the source: 4u, about 20 mV at 40 uA, so the current source keeps the headroom
+XMS S SAE D0 VSS sg13_lv_nmos w=4u l=0.13u ng=4
+* tail current source: 43 units, 31 to 61 uA over the corners; W/L 64 for a saturation voltage near 0.1 V
+XM0 D0 VB VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16
+* trickle: about half a unit, keeps S near its working level in reset (smaller step and kickback at SAE)
+XMK S VB VSS VSS sg13_lv_nmos w=0.4u l=0.5u ng=1
+
+* ---- latch
+* cross-coupled NMOS 1.5u/0.5u: long for a low threshold, so they conduct while the pair is saturated
 XM3 OP ON XP VSS sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XM4 ON OP XN VSS sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* cross-coupled PMOS: 0.7u/0.2u; they act after the NMOS have decided (their mismatch gave 0.3 mV sigma)
+* cross-coupled PMOS 0.7u/0.2u: they act after the NMOS have decided
 XM5 OP ON VDD VDD sg13_lv_pmos w=0.7u l=0.2u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XM6 ON OP VDD VDD sg13_lv_pmos w=0.7u l=0.2u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-* reset PMOS: 0.5u restores about 20 fF from 0 V within a fraction of a ns
+* reset PMOS 0.5u: about 30 fF to VDD in a fraction of a ns
 XR1 XP SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XR2 XN SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XR3 OP SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XR4 ON SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* ---- trim: per bit two inverters so both sides are driven through equal devices
-* CPk = TkB (low when Tk = 1: side P unit inverted), CNk = not TkB (low when Tk = 0: side N unit inverted)
+* ---- trim lines: CkP = not Tk, CkN = Tk, both through equal inverters
 XI5A C5P T5 VDD VSS sa_inv
 XI5B C5N C5P VDD VSS sa_inv
 XI4A C4P T4 VDD VSS sa_inv
@@ -70,35 +82,40 @@ XI1A C1P T1 VDD VSS sa_inv
 XI1B C1N C1P VDD VSS sa_inv
 XI0A C0P T0 VDD VSS sa_inv
 XI0B C0N C0P VDD VSS sa_inv
-* bit k: 2^k fingers of 0.15u/0.13u, one device a side (minimum finger: the smallest switched unit the kit allows)
-XC5P C5P XP C5P VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 as=0.957p ad=0.912p ps=17.86u pd=16.96u
-XC5N C5N XN C5N VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 as=0.957p ad=0.912p ps=17.86u pd=16.96u
-XC4P C4P XP C4P VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
-XC4N C4N XN C4N VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
-XC3P C3P XP C3P VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
-XC3N C3N XN C3N VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
-XC2P C2P XP C2P VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-XC2N C2N XN C2N VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-XC1P C1P XP C1P VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
-XC1N C1N XN C1N VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
-XC0P C0P XP C0P VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XC0N C0N XN C0N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* half-code units: one always off on P, one always on on N, so code 32 loads both sides with 32 inverted units
-XCHP VDD XP VDD VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCHN VSS XN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* ---- output latch. OP and ON each drive one inverter whose state is the same at every SAE rise (input high),
-* so their loads do not depend on the held DEC (a state-dependent load gave a few mV of hysteresis).
-* A second inverter restores the active-low sense for the NAND SR latch: ON low (INP below INN) sets DEC = 1,
-* OP low clears it, both high holds.
+* ---- trim array
+* unit: a minimum PMOS switch (0.15u/0.13u) from the integration node to a floating diffusion Yk. On (gate
+* low), the node sees the inverted channel and Yk; off, only the drain junction and overlap. The switch is the
+* capacitor in series with a switch: about 0.35 fF switched against 0.1 fF left off, for an LSB of 0.8 mV at
+* ss_hot and a reach from mid code of 21 mV at sf_cold (offset bench, schematic).
+* bit k: 2^k fingers a side; side P on when Tk = 1, side N when Tk = 0
+XS5P XP C5P Y5P VDD sg13_lv_pmos w=4.8u l=0.13u ng=32
+XS5N XN C5N Y5N VDD sg13_lv_pmos w=4.8u l=0.13u ng=32
+XS4P XP C4P Y4P VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
+XS4N XN C4N Y4N VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
+XS3P XP C3P Y3P VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
+XS3N XN C3N Y3N VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
+XS2P XP C2P Y2P VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
+XS2N XN C2N Y2N VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
+XS1P XP C1P Y1P VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
+XS1N XN C1N Y1N VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
+XS0P XP C0P Y0P VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XS0N XN C0N Y0N VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+* half units: P always off, N always on, so code 32 loads both sides alike
+XSHP XP VDD YHP VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XSHN XN VSS YHN VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+
+* ---- output latch
+* OP, ON each drive an inverter in the same state at every SAE rise, so their loads do not follow DEC
 XB1 OPI OP VDD VSS sa_inv
 XB2 ONI ON VDD VSS sa_inv
 XB3 OPB OPI VDD VSS sa_inv
 XB4 ONB ONI VDD VSS sa_inv
+* NAND SR latch: ON low sets DEC, OP low clears it
 XL1 DEC ONB DECB VDD VSS sa_nand2
 XL2 DECB OPB DEC VDD VSS sa_nand2
 
-* ---- estimated wire loads (kit wire-load element)
+* ---- estimated wire loads (kit wire-load element), until drawn
 XW1 XP VSS cparasitic c=0.5f
 XW2 XN VSS cparasitic c=0.5f
 XW3 OP VSS cparasitic c=0.3f

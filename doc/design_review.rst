@@ -1,48 +1,279 @@
-Design review: cases that held for the plan
-===========================================
+Design review table
+===================
 
-A second review of the plan (read against the specification, no simulation) raised two cases about the
-sense amplifier's trim. Both held for the plan as written, and both still hold for the first-cut circuit. Each
-is now a row of the project's own configuration (``signoff/macsum.toml``), measured by the offset bench
-(``benches/offset.py``) on the schematic, and each stands in ``signoff/pending`` until it is met.
+Every case raised by the reviews of this design, one row each: the failing case, its severity, the fix (or the
+reason for none), the test or run that covers it, and what that run shows now. The reviews were:
 
-1. Trim found at one temperature or supply, used at another
------------------------------------------------------------
+- the plan's first round (findings 1 to 12) and second round (13 to 17), read against the specification by
+  hand, no simulation;
+- two trim cases raised by a later reading of the plan (T1, T2);
+- a reading of the sense amplifier's second topology against the specification before it was built (R1 to
+  R10), by hand with single-device runs of the kit's models.
 
-The trim acts on the integration nodes, so its input-referred value scales with the pair's I/gm, which follows
-absolute temperature and the supply; the threshold mismatch it cancels hardly moves. A code found at start-up
-at one end of the range and kept while the die warms or the supply moves therefore leaves part of the offset
-uncancelled. Every bench of the plan calibrated and decided at the same corner, so no row could show it.
+Every figure is from the schematic unless it says "extracted". "CI" is the clean-clone run of ``.ci/run`` that
+the README's table repeats; "working run" names a ``signoff sim`` command run on this machine while the design
+was built (same decks, same configuration). Severity: high (a locked row fails), medium (a budget or a project
+row fails, or a locked row loses its margin), low (a cost or a figure to watch).
 
-What the project does with it: after the SAR search at the run's corner, the offset bench keeps the code,
-moves the simulator's temperature to the other end of -20 to 85 C (both ends from 27 C), then the supply to the
-other end of 1.0 to 1.32 V, and measures the residual at the count 0 and count 15 common modes there
-(``offset.drift_residual_mv``). Rows: ``trim_drift`` (nominal devices, every corner) and ``trim_drift_mismatch``
-(40 samples at ss_hot), both at most the 3 mV of the residual-offset row.
+Plan review, first round
+------------------------
 
-What was seen (schematic, ``signoff sim signoff/macsum.toml decide offset --corner ss_hot --samples 40``):
-nominal devices 0.27 to 1.08 mV over the five corners; with mismatch 1.3 to 13.1 mV over 40 samples, 36 of them above 3 mV, most of it from
-the temperature move. The case holds; the remedy (a trim referred at the inputs, or recalibration by the logic
-before the drift exceeds the residual budget) is not built yet.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 20 20 28
 
-2. The trim budget does not close
+   * - #
+     - case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result now
+   * - 1
+     - Trim found at one common mode (inputs at VDD), used at another (a T = 15 decision 0.3 to 0.45 V lower):
+       integration-node trim refers to the input through I/gm, which moves with common mode.
+     - high
+     - First stage at a fixed current (current-source tail biased from a constant-gm cell), pair near weak
+       inversion (16u/0.18u), residual measured at four common modes.
+     - offset bench: ``offset.residual_mv`` (counts 0, 1, 8, 15; row residual_offset, 40 samples at ss_hot) and
+       ``offset.reach_ratio`` (row trim_reach, every corner).
+     - Residual 0.45 to 0.92 mV at the five corners (working run, nominal devices); 40 samples: see
+       residual_offset in the README. Reach ratio 0.94 at ss_hot, 0.49 to 0.74 elsewhere: NOT met, pending
+       (doc/design_notes.md, attempt 3).
+   * - 2
+     - Trim step, smallest unit and SA energy cannot all hold.
+     - high
+     - Unit a minimum switch (about 0.35 fF switched); LSB budget 1.0 mV at ss_hot (finding 14).
+     - offset bench: ``offset.range_mv`` (goal trim_cover_sigmas), ``offset.lsb_mv``; energy bench splits the SA.
+     - LSB 0.78 mV at ss_hot, 0.69 to 1.09 mV over the corners; least reach from mid code 21.8 mV at sf_cold
+       (working run). SA energy 108 to 220 fJ a decision (offset bench), 173 fJ at tt against 60 fJ: NOT met,
+       pending (budget_sa_energy).
+   * - 3
+     - Logic outputs change while word lines are open.
+     - high
+     - ctrl and calib launch on CLK fall; d_cosim bridges delayed by the slow Liberty's clock-to-output.
+     - column and decide benches (``schedule_misses``, ``column.errors``, ``decide.wrong``).
+     - Met at the five corners in the CI run (column errors 0, decide wrong 0). The flow's output constraint is
+       not built yet (pending: flow).
+   * - 4
+     - Write drivers on a level fight precharge.
+     - high
+     - WE is the timing block's pulse, ended before CLK fall.
+     - column bench: write then read of the opposite value, last write then first SAR step.
+     - Met at the five corners (column errors 0, CI run).
+   * - 5
+     - Fired zero cells load BLB_C; an all-ones reference never does.
+     - high
+     - Reference programmed with T ones, fires rows 0..max(P,T)-1.
+     - decide (x all ones, 7 to 9 zero weights at T = 7..9), step (P = 16 and P = S).
+     - Met at the five corners (decide wrong 0, step at least 10 mV; CI run).
+   * - 6
+     - Data-dependent BL-BLB coupling.
+     - medium
+     - Estimated coupling capacitors in column/column.sp; finding 5's reference cancels it to one count.
+     - the decide cases of 5 with the coupling capacitors.
+     - Met as in 5.
+   * - 7
+     - Matching budgeted only at the warm slow corner.
+     - medium
+     - sigma(I)/I <= 3 % at sf_cold; 40-sample decide and offset runs at sf_cold and ss 1.0 V -20 C.
+     - recorded crossing runs (make target).
+     - Not run yet (pending: mismatch_crossings). Design tables: sigma(I)/I 3.09 % at sf_cold (pending:
+       budget_cell_matching).
+   * - 8
+     - Cell stability never checked under mismatch at its own corners.
+     - high
+     - Margins >= 4 sigma at fs_cold and sf_cold from a cell-alone bench; ``disturb.min_high_margin_mv`` in CI.
+     - cell-alone bench (make target, 40 samples); disturb bench.
+     - Cell-alone bench not built (pending: cell_stability). Disturb: no flip at the five corners (CI run).
+   * - 9
+     - The energy table left out 100 to 150 fJ and underpriced the word line.
+     - medium
+     - Budget re-split; t_WL floor 0.2 ns at the fastest corner.
+     - energy bench split by supply branch.
+     - 0.960 pJ at tt against 0.5 pJ on the first cut, attempt 1 of 3 (the next attempts belong to the logic
+       and energy work that follows); pending.
+   * - 10
+     - Asymmetric cell breaks reads and writes of 0.
+     - medium
+     - Symmetric cell only.
+     - read cases in the column bench.
+     - Reads right at the five corners (column errors 0, CI run).
+   * - 11
+     - CI time.
+     - medium
+     - Per-bench cost budget; the 40 mismatch runs scheduled first; short decide deck for the samples.
+     - CI log times per bench (section "CI time" below).
+     - See "CI time".
+   * - 12
+     - Unequal input loading: INN carries an off gate, INP does not.
+     - medium
+     - Matched off gate on INP beside the always-on gate.
+     - offset bench on the whole sense_amp leaf.
+     - Systematic offset -0.45 to -0.92 mV over the corners (``offset.pretrim_mv``, working run), in every
+       residual.
+
+Plan review, second round
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 20 20 28
+
+   * - #
+     - case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result now
+   * - 13
+     - Deep weak inversion shrinks the trim to nU_T ln(C_P/C_N), 1.6 to 2.1 sigma with MOS units.
+     - high
+     - Unit a switch whose off state nearly vanishes; reach sized at sf_cold.
+     - offset bench: ``offset.range_mv`` at every corner (goal trim_cover_sigmas).
+     - Least reach 21.8 mV at sf_cold (working run); the goal's figure is in the README (CI run).
+   * - 14
+     - Two trim budgets contradicted each other (LSB at ss_hot against reach at sf_cold).
+     - medium
+     - LSB <= 1.0 mV at ss_hot; residual budget one LSB + change over common mode + reach change x offset.
+     - offset bench: ``offset.lsb_mv``; ``offset.residual_mv`` in 40 samples at ss_hot.
+     - LSB 0.78 mV at ss_hot (working run): met. Residual: README (CI run).
+   * - 15
+     - A drawn block's analog configuration could not run its bench.
+     - high
+     - Each analog configuration lists every leaf, ``layout = ""`` for the undrawn ones, and the kit's standard
+       cells.
+     - ``signoff run`` on signoff/precharge.toml and signoff/sense_amp.toml in CI.
+     - precharge: drc 0, lvs match, cycle_drawn run on the extracted precharge (worst 7.30 ns, ss_hot; working
+       run); sense_amp: README (CI run).
+   * - 16
+     - Energy lines below their own fixed loads.
+     - medium
+     - Budget re-split from measured branch floors.
+     - energy bench split by branch; attempts in doc/design_notes.md.
+     - Left to the energy work that follows (pending: energy).
+   * - 17
+     - The drift bound held no limit where it is worst (clock stopped while the die cools).
+     - high
+     - Recalibration on cal and every 2^CAL_EVERY cycles; the host asserts cal after a clock stop, a reset or a
+       supply change; row trim_recal (-10 K, +5 %, 40 samples at ss_hot); recorded 40-sample run at sf_cold
+       (+10 K).
+     - offset bench ``offset.recal_residual_mv`` (row trim_recal); column bench with a cal request and a
+       periodic search.
+     - Recalibration bound 0.52 to 0.95 mV at the five corners (working run); 40 samples: README (CI run).
+       The sf_cold run is listed in pending (mismatch_crossings).
+
+Trim cases
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 20 20 28
+
+   * - #
+     - case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result now
+   * - T1
+     - Trim found at one temperature or supply, used at another: the trim follows the pair's I/gm, which
+       follows absolute temperature and the supply.
+     - high
+     - Constant-gm bias (the supply no longer moves the current); recalibration bounds the temperature move
+       (finding 17).
+     - offset bench ``offset.drift_residual_mv`` (rows trim_drift, every corner, and trim_drift_mismatch,
+       40 samples at ss_hot).
+     - trim_drift 0.95 to 1.80 mV at the five corners (working run): met. trim_drift_mismatch: README (CI run).
+   * - T2
+     - The trim budget does not close: residual from the change over common mode, a search error of up to one
+       LSB, a reach short of four sigma.
+     - high
+     - Residual measured after the same SAR as the logic at four common modes; rows trim_reach and the goal.
+     - offset bench (rows residual_offset, trim_reach, goal trim_cover_sigmas).
+     - As findings 1, 13 and 14.
+
+Sense amplifier's second topology
 ---------------------------------
 
-Three faults in the budget: a residual that scales with the trim's change over common mode (15 % of a
-4-sigma offset is more than the residual allows), a search error of up to one LSB rather than half of one (the
-SAR ends on the last code that does not cross), and a reach of 31 codes that falls short of four sigma.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 20 20 28
 
-What the project does with it: the offset bench measures the residual directly after the same SAR the logic
-runs, at the count 0, 1, 8 and 15 common modes, so the full search error and the change over common mode are
-both in the figure (``residual_offset``, locked). The reach over common mode is the project row ``trim_reach``
-(``offset.reach_ratio``, at least 0.85, the plan's 15 %). Reach against sigma is the locked goal
-``trim_cover_sigmas``.
+   * - #
+     - case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result now
+   * - R1
+     - Tail headroom at count 16 (lowest input 0.55 V at 1.0 V): the pair's source sits 40 to 140 mV above
+       ground at ss 1.0 V -20 C, sf_cold and ss_hot, so the tail source leaves saturation.
+     - high
+     - None in the circuit: the bench keeps the budget's 0.45 VDD swing (the column's own is smaller). The tail
+       switch was made wide (20 mV); the pair wide (W/L 89) for the least VGS.
+     - offset bench at sf_cold (reach ratio, count-15 residual); crossing runs at ss 1.0 V -20 C.
+     - S at 15 to 17 mV at count 16 at ss_hot and sf_cold (scratch transient); reach ratio 0.49 at sf_cold:
+       NOT met, pending (trim_reach). Residual at count 15 0.14 mV (sf_cold, nominal).
+   * - R2
+     - The tail current follows the common mode (drain voltage 0.42 V at count 0, 0.12 V at count 16), so
+       ID/gm moves.
+     - medium
+     - Long tail (L = 0.5u); pair near weak inversion so ID/gm moves little with current.
+     - offset bench: reach ratio and residual at four counts.
+     - As R1.
+   * - R3
+     - Charge sharing on S at SAE kicks the floating bitlines (about 0.45 V step on S, 50 mV on the bitlines).
+     - medium
+     - Trickle device keeps S near its working level in reset; the offset bench's inputs float on 86 fF.
+     - offset bench with floating inputs; inputs held by their sources compared (scratch run).
+     - Held and floating inputs gave the same reach ratio at tt (0.64 against 0.65); the residual with floating
+       inputs is in every figure above.
+   * - R4
+     - VB is kicked through the tail's drain-gate capacitance at SAE, by an amount that depends on the count.
+     - medium
+     - VB decoupling gate (16 um2) beside the tail's 16 um2; constant-gm cell restores VB.
+     - offset bench residual at four counts.
+     - Included in the residuals above.
+   * - R5
+     - A 0.5 fF trim unit cannot meet both the LSB and the energy budget.
+     - high
+     - Unit reduced to a minimum switch; integration nodes about 25 fF a side.
+     - offset bench ``lsb_mv``, ``range_mv``; energy bench's SA branch.
+     - LSB 0.78 mV at ss_hot: met. SA energy 173 fJ at tt against 60 fJ: NOT met, pending (budget_sa_energy).
+   * - R6
+     - The trim switch turns off near the end of integration at ss 1.0 V -20 C.
+     - medium
+     - The switch is the unit, so its channel is the capacitor while it conducts.
+     - offset bench at the corners; crossing run at ss 1.0 V -20 C.
+     - Five corners: residual at most 0.92 mV (working run). Crossing run pending (crossings).
+   * - R7
+     - Bias from a PMOS against a rail: 3.5x spread and +16 % current for +5 % supply.
+     - medium
+     - Constant-gm bias with start-up.
+     - offset bench drift figures (+5 % supply); bias bench (start-up, row bias_start).
+     - Supply drift 0.67 to 1.05 mV (``offset.drift_vdd_mv``, five corners, working run), from 3.8 mV with the
+       PMOS bias (attempt 2). bias_start: 0 mV at the five corners (working run).
+   * - R8
+     - Decision time at ss_hot against 1.5 ns when the node capacitance grows.
+     - medium
+     - Tail 43 bias units; nodes kept small.
+     - offset bench ``t_decide_ps``, ``t_decide_count15_ps``; cycle bench.
+     - 1.57 ns at count 0 and 1.92 ns at count 15, ss_hot (working run): NOT met against the 1.5 ns target;
+       cycle row: README.
+   * - R9
+     - Start-up and VB settling: the first search after reset could run on an unsettled tail.
+     - medium
+     - Bias runs whenever the supply is up (reset does not touch it); start-up bench.
+     - bias bench (1 us and 10 us ramps, every corner).
+     - VB within 0 mV of its operating point 1 us after the slower ramp, five corners (working run).
+   * - R10
+     - A late decision leaves the previous DEC in the NAND latch with no flag.
+     - low
+     - Decision well within half a period at the slow corners.
+     - cycle bench; column and decide benches with results that alternate.
+     - Column and decide: README (CI run).
 
-What was seen (same run): pre-trim sigma 4.5 mV over 40 samples. The reach from mid code is 14.1 to 27.5 mV
-over the corners with a step of 0.45 to 0.88 mV; its least, 14.1 mV at sf_cold, covers only 3.1 sigma (3.4 at
-ss_hot, the sigma's corner) against the goal's 4. The reach at count 16 is only 0.35 to 0.77 of that at count 0
-(five corners, nominal devices), and the offset itself moves with common mode, so the residual is 0.4 to 5.7 mV
-and misses 3 mV in 21 of the 40 samples. The case holds for the residual, the reach over common mode and the
-reach against sigma; all three stand in ``signoff/pending`` (the last as ``trim_cover_corners``: signoff's goal
-takes the typical corner's range and passes, so ``benches/trim_cover.py`` prints the least-range figure).
-The column's decisions still held in that run (no wrong decision in 40 samples, least margin 3.5 mV).
+CI time
+-------
+
+Filled from the CI run that the README's table repeats.

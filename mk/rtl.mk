@@ -1,10 +1,15 @@
 # mk/rtl.mk: the logic (rtl/) and its d_cosim bridge into ngspice. Included by the top Makefile;
 # every path is relative to the project's root, where make runs.
-#   make rtl          build/rtl/macsum_cosim.vvp (harness + ctrl + calib, for d_cosim) and the
-#                     harness program of the smoke deck, build/rtl/smoke.prog
+#   make rtl          build/rtl/macsum_cosim.vvp (harness + ctrl + calib, for d_cosim, CAL_EVERY at
+#                     ctrl's default), build/rtl/macsum_cosim_cal5.vvp (CAL_EVERY = 5, the column
+#                     bench's: a periodic search every 32 cycles) and the harness program of the
+#                     smoke deck, build/rtl/smoke.prog
 #   make rtl-test     self-checking Icarus test (rtl/tests/tb_macsum.sv): four calibration offsets,
 #                     a program with three planted wrong expectations, a garbled and a missing
-#                     program; prints PASS or FAIL and fails on any failure
+#                     program; search requests around commands, held, during a search and cut by
+#                     a reset, with the offset moving between searches; and, built with
+#                     CAL_EVERY = 5, both programs again with periodic searches among them; prints
+#                     PASS or FAIL and fails on any failure
 #   make rtl-synth    yosys (read_slang) synthesis of ctrl + calib; fails on a latch or an error
 #   make logic-smoke  benches/logic_smoke.sp in ngspice (about 30 s); fails unless it prints
 #                     smoke_errors = 0, smoke_done = 1, smoke_caldone = 1, smoke_trim = 47
@@ -18,35 +23,55 @@ VVP         ?= vvp
 YOSYS       ?= yosys
 NGSPICE     ?= ngspice
 RTL_OSDI    := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
+# CAL_EVERY of the column bench's logic (benches/gen_cosim.py, COLUMN_CAL_EVERY)
+COLUMN_CAL_EVERY := 5
 
 .PHONY: rtl rtl-test rtl-synth logic-smoke rtl-clean
 
-rtl: $(RTL_BUILD)/macsum_cosim.vvp $(RTL_BUILD)/smoke.prog
+rtl: $(RTL_BUILD)/macsum_cosim.vvp $(RTL_BUILD)/macsum_cosim_cal$(COLUMN_CAL_EVERY).vvp $(RTL_BUILD)/smoke.prog
 
 $(RTL_BUILD)/macsum_cosim.vvp: $(RTL_SRC) $(RTL_HARNESS)
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s macsum_cosim -o $@ $(RTL_SRC) $(RTL_HARNESS)
 
+$(RTL_BUILD)/macsum_cosim_cal%.vvp: $(RTL_SRC) $(RTL_HARNESS)
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -Pmacsum_cosim.CAL_EVERY=$* -s macsum_cosim -o $@ $(RTL_SRC) $(RTL_HARNESS)
+
 $(RTL_BUILD)/tb_macsum.vvp: $(RTL_SRC) $(RTL_HARNESS) $(RTL_TB)
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -s tb_macsum -o $@ $(RTL_SRC) $(RTL_HARNESS) $(RTL_TB)
+
+$(RTL_BUILD)/tb_macsum_cal5.vvp: $(RTL_SRC) $(RTL_HARNESS) $(RTL_TB)
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Ptb_macsum.CAL_EVERY=5 -s tb_macsum -o $@ $(RTL_SRC) $(RTL_HARNESS) $(RTL_TB)
 
 $(RTL_BUILD)/%.prog: benches/program.py
 	@mkdir -p $(RTL_BUILD)
 	python3 benches/program.py $* $@
 
-# Each run prints PASS or FAIL; vvp exits non-zero on FAIL. The last two runs must refuse their program.
-rtl-test: $(RTL_BUILD)/tb_macsum.vvp $(RTL_BUILD)/rtl.prog $(RTL_BUILD)/rtl_miss.prog
+# Each run prints PASS or FAIL; vvp exits non-zero on FAIL. Two runs must refuse their program.
+# The search program (rtl_cal): 10 requests, 2 of them while a first COMPUTE after reset writes the
+# reference (the search waits), one pulsed by the test during the second search, one search cut by a
+# reset; the offset moves by 5 codes at every search but those after reset.
+RTL_CAL_RUN := +prog=$(RTL_BUILD)/rtl_cal.prog +drift=5 +cal_in_search=2 \
+               +expect_cal=10 +expect_wait=2 +expect_insearch=1 +expect_midreset=1
+rtl-test: $(RTL_BUILD)/tb_macsum.vvp $(RTL_BUILD)/tb_macsum_cal5.vvp $(RTL_BUILD)/rtl.prog \
+          $(RTL_BUILD)/rtl_miss.prog $(RTL_BUILD)/rtl_cal.prog
 	@set -e; fail=0; \
-	run() { echo "== vvp tb_macsum $$*"; \
-	        if $(VVP) -n $(RTL_BUILD)/tb_macsum.vvp "$$@" > $(RTL_BUILD)/tb.log 2>&1 \
+	run() { tb=$$1; shift; echo "== vvp $$tb $$*"; \
+	        if $(VVP) -n $(RTL_BUILD)/$$tb.vvp "$$@" > $(RTL_BUILD)/tb.log 2>&1 \
 	           && tail -n 3 $(RTL_BUILD)/tb.log | grep -qx PASS; then \
-	            grep -E '^(tb_macsum: offset|failures|unknown_outputs)' $(RTL_BUILD)/tb.log || true; echo PASS; \
+	            grep -E '^(tb_macsum: (offset|CAL_EVERY)|failures|unknown_outputs)' $(RTL_BUILD)/tb.log || true; echo PASS; \
 	        else cat $(RTL_BUILD)/tb.log; echo FAIL; fail=1; fi; }; \
-	for offset in 37 0 63 21; do run +prog=$(RTL_BUILD)/rtl.prog +offset=$$offset; done; \
-	run +prog=$(RTL_BUILD)/rtl_miss.prog +expect_errors=3; \
-	run +prog=tests/cases/program_garbled.txt +expect_bad; \
-	run +prog=$(RTL_BUILD)/no_such_program.prog +expect_bad; \
+	for offset in 37 0 63 21; do run tb_macsum +prog=$(RTL_BUILD)/rtl.prog +offset=$$offset; done; \
+	run tb_macsum +prog=$(RTL_BUILD)/rtl_miss.prog +expect_errors=3; \
+	run tb_macsum +prog=tests/cases/program_garbled.txt +expect_bad; \
+	run tb_macsum +prog=$(RTL_BUILD)/no_such_program.prog +expect_bad; \
+	run tb_macsum $(RTL_CAL_RUN); \
+	run tb_macsum $(RTL_CAL_RUN) +offset=62; \
+	for offset in 37 2; do run tb_macsum_cal5 +prog=$(RTL_BUILD)/rtl.prog +offset=$$offset +drift=3 +least_periodic=15; done; \
+	run tb_macsum_cal5 +prog=$(RTL_BUILD)/rtl_cal.prog +drift=5 +cal_in_search=2 +expect_midreset=1; \
 	if [ $$fail = 0 ]; then echo "rtl-test: PASS"; else echo "rtl-test: FAIL"; exit 1; fi
 
 rtl-synth: $(RTL_SRC)

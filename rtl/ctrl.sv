@@ -20,19 +20,30 @@
 // edge a+2, where result is updated. Operations can follow every cycle.
 // Latency from the edge that accepts a command to the edge that updates
 // result: READ and COMPUTE 2 cycles, COMPUTE with one reference write 3, with
-// two reference writes 4 (busy for 1 or 2 cycles).
+// two reference writes 4 (busy for 1 or 2 cycles). A search never changes
+// these latencies: it starts only once the last command has been issued.
 //
-// After every reset macsum_calib searches the trim code (busy = 1,
-// cal_done = 0; no row, wr = rd = 0): cal_done rises at the 14th rising edge
-// after rst_n rises (2 for the synchroniser, 6 steps of 2), and the searched
-// code is launched at the falling edge after it. During reset every column output,
+// Calibration (macsum_calib). After every reset it searches the trim code
+// (busy = 1, cal_done = 0; no row, wr = rd = 0): cal_done rises at the 14th
+// rising edge after rst_n rises (2 for the synchroniser, 6 steps of 2), and
+// the searched code is launched at the falling edge after it. It searches
+// again on a rising edge of cal and every 2^CAL_EVERY cycles: busy rises at
+// the edge after the request is seen (a command taken at that edge still
+// runs), the search starts at the first edge where no command is in flight
+// or held (a COMPUTE's reference writes and the COMPUTE itself come first),
+// and busy falls at the edge that ends it, 12 edges after its start; the old
+// code stays on trim until then, apart from the search's own trial codes.
+// cal_done stays 1 through these searches. During reset every column output,
 // cal_done and result are 0 and busy is 1 (no command is taken).
 //
 // Synthesisable SystemVerilog. rst_n is asserted asynchronously and released
-// through a two-flop synchroniser on the rising edge.
+// through a two-flop synchroniser on the rising edge. cal is synchronous to
+// clk, like the commands.
 `timescale 1ns / 1ps
 
-module macsum_ctrl (
+module macsum_ctrl #(
+    parameter int CAL_EVERY = 13           // periodic search every 2^CAL_EVERY cycles (rtl/notes.md)
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [1:0]  op,
@@ -40,6 +51,7 @@ module macsum_ctrl (
     input  logic [3:0]  thr,
     input  logic        wdata,
     input  logic [3:0]  wrow,
+    input  logic        cal,
     input  logic        dec,
     output logic [15:0] row_x,
     output logic [15:0] row_r,
@@ -76,12 +88,17 @@ module macsum_ctrl (
 
     // ---- calibration
     logic [5:0] trim_next;
-    macsum_calib u_calib (
+    logic       idle, searching, cal_req;
+    macsum_calib #(.CAL_EVERY(CAL_EVERY)) u_calib (
         .clk       (clk),
         .rst_n     (rst_i),
+        .cal       (cal),
+        .idle      (idle),
         .dec       (dec),
         .trim_next (trim_next),
-        .done      (cal_done)
+        .done      (cal_done),
+        .searching (searching),
+        .req       (cal_req)
     );
 
     // ---- sequencer, rising edge: decides the next column operation
@@ -121,45 +138,43 @@ module macsum_ctrl (
         n_x = c_x; n_row = c_row;
         n_wrx = 1'b0; n_rd = 1'b0; n_comp = 1'b0; n_wref = 1'b0; n_dc = 1'b0; n_dr = 1'b0; n_want = 1'b0;
         n_hi = '0; n_lo = '0;
-        if (cal_done) begin
-            case (state)
-                S_IDLE: case (op)
-                    OP_WRITE: begin
-                        n_row = wrow; n_wrx = 1'b1; n_dc = wdata;
-                    end
-                    OP_READ: begin
-                        n_row = wrow; n_rd = 1'b1; n_want = 1'b1;
-                    end
-                    OP_COMPUTE: begin
-                        n_x = x;
-                        if (ref_ok && thr == ref_t) begin        // rows [0, max(P, T))
-                            n_comp = 1'b1; n_hi = cmax; n_want = 1'b1;
-                        end else begin
-                            n_ref_t = thr; n_ref_ok = 1'b1; n_wref = 1'b1; n_state = S_COMP;
-                            if (!ref_ok) begin
-                                if (thr != 4'd0) begin           // rows [0, T) to 1, then [T, 16) to 0
-                                    n_hi = {1'b0, thr}; n_dr = 1'b1; n_state = S_ZERO;
-                                end else begin                   // T = 0: rows [0, 16) to 0
-                                    n_hi = 5'd16;
-                                end
-                            end else if (thr > ref_t) begin      // rows [ref_t, T) to 1
-                                n_hi = {1'b0, thr}; n_lo = {1'b0, ref_t}; n_dr = 1'b1;
-                            end else begin                       // rows [T, ref_t) to 0
-                                n_hi = {1'b0, ref_t}; n_lo = {1'b0, thr};
+        case (state)
+            S_IDLE: if (!busy) case (op)
+                OP_WRITE: begin
+                    n_row = wrow; n_wrx = 1'b1; n_dc = wdata;
+                end
+                OP_READ: begin
+                    n_row = wrow; n_rd = 1'b1; n_want = 1'b1;
+                end
+                OP_COMPUTE: begin
+                    n_x = x;
+                    if (ref_ok && thr == ref_t) begin        // rows [0, max(P, T))
+                        n_comp = 1'b1; n_hi = cmax; n_want = 1'b1;
+                    end else begin
+                        n_ref_t = thr; n_ref_ok = 1'b1; n_wref = 1'b1; n_state = S_COMP;
+                        if (!ref_ok) begin
+                            if (thr != 4'd0) begin           // rows [0, T) to 1, then [T, 16) to 0
+                                n_hi = {1'b0, thr}; n_dr = 1'b1; n_state = S_ZERO;
+                            end else begin                   // T = 0: rows [0, 16) to 0
+                                n_hi = 5'd16;
                             end
+                        end else if (thr > ref_t) begin      // rows [ref_t, T) to 1
+                            n_hi = {1'b0, thr}; n_lo = {1'b0, ref_t}; n_dr = 1'b1;
+                        end else begin                       // rows [T, ref_t) to 0
+                            n_hi = {1'b0, ref_t}; n_lo = {1'b0, thr};
                         end
                     end
-                    default: ;                                   // NOP
-                endcase
-                S_ZERO: begin                                    // after reset: rows [T, 16) to 0
-                    n_wref = 1'b1; n_hi = 5'd16; n_lo = {1'b0, ref_t}; n_state = S_COMP;
                 end
-                S_COMP: begin                                    // the held COMPUTE
-                    n_comp = 1'b1; n_hi = cmax; n_want = 1'b1; n_state = S_IDLE;
-                end
-                default: n_state = S_IDLE;
+                default: ;                                   // NOP
             endcase
-        end
+            S_ZERO: begin                                    // after reset: rows [T, 16) to 0
+                n_wref = 1'b1; n_hi = 5'd16; n_lo = {1'b0, ref_t}; n_state = S_COMP;
+            end
+            S_COMP: begin                                    // the held COMPUTE
+                n_comp = 1'b1; n_hi = cmax; n_want = 1'b1; n_state = S_IDLE;
+            end
+            default: n_state = S_IDLE;
+        endcase
     end
 
     always_ff @(posedge clk or negedge rst_i) begin
@@ -179,7 +194,9 @@ module macsum_ctrl (
         end
     end
 
-    assign busy = ~cal_done | (state != S_IDLE);
+    // a search or a request holds every command; reference writes hold the next one
+    assign idle = (state == S_IDLE);
+    assign busy = searching | cal_req | ~idle;
 
     // ---- launch, falling edge: every output to the column
     logic [15:0] l_x, l_r;

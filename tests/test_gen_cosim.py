@@ -1,8 +1,10 @@
-"""Tests of benches/gen_cosim.py: case lists, expected results, the schedule of the decisions, the margin
-and schedule lines of the decks (run in ngspice on made-up waveforms), and that the committed decks and
+"""Tests of benches/gen_cosim.py: case lists, expected results, the schedule of the decisions and searches
+(known answers worked out by hand, and the model against the logic itself in Icarus), the margin, schedule
+and search lines of the decks (run in ngspice on made-up waveforms), and that the committed decks and
 programs are what the generator writes."""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -104,6 +106,36 @@ def test_column_cases_cover_the_brief():
              if a.op == program.WRITE and b.op == program.READ and b.wrow == a.wrow and b.expected == a.wdata]
     assert {d for _, d in pairs} == {0, 1} and len({r for r, _ in pairs}) >= 2
     assert all(c.check for c in cmds if c.op == program.COMPUTE)
+    # a search on a request and one periodic search, each between checked computes
+    ops, _ = g.schedule(cmds, g.COLUMN_CAL_EVERY)
+    found = g.searches(cmds, g.COLUMN_CAL_EVERY)
+    assert [k for _, _, k in found] == ["reset", "cal", "periodic", "reset"]
+    computes = [op for op in ops if op.cmd.op == program.COMPUTE]
+    for first, last, kind in found[1:3]:
+        before = [op for op in computes if op.perform <= first]
+        after = [op for op in computes if op.perform > last]
+        assert before and after and after[0].cmd.check
+        assert all(not (first < op.perform <= last + 1) for op in ops if op.cmd.op != program.CAL)
+    # the request comes while ctrl writes the reference for the first COMPUTE after reset
+    cal = next(op for op in ops if op.cmd.op == program.CAL)
+    first_compute = computes[0]
+    assert first_compute.taken <= cal.taken < first_compute.perform and found[1][0] == first_compute.perform
+
+
+def test_short_cases_have_the_most_zero_cells_fired():
+    cmds, w_end = g.build(g.DECIDE_SHORT_CASES, g.W_SHORT)
+    assert w_end == g.ALL
+    w = g.W_SHORT
+    seen = []
+    for c in cmds:
+        if c.op == program.WRITE:
+            w = (w & ~(1 << c.wrow)) | (c.wdata << c.wrow)
+        elif c.op == program.COMPUTE:
+            s = g.popcount(c.x & w)
+            assert c.x == g.ALL and g.popcount(w) == s and c.check and c.expected == int(s > c.thr)
+            seen.append((c.thr, s))
+    assert seen == [(1, 0), (1, 2), (8, 7), (8, 9), (15, 14), (15, 16)]
+    assert sum(c.op == program.WRITE for c in cmds) == 16      # each write adds a one
 
 
 # ---- the schedule
@@ -128,6 +160,28 @@ def test_schedule_reset_waits_for_the_last_decision():
     assert end == 42
 
 
+def test_schedule_of_a_search_request_and_a_periodic_search():
+    cmds = program.read(os.path.join(CASES, "cosim_cal_known.prog"))
+    ops, end = g.schedule(cmds, 4)
+    taken = [(op.taken, op.perform) for op in ops]
+    assert taken[:3] == [(17, 20), (17, 18), (34, 35)]
+    assert taken[3:17] == [(a, a + 1) for a in range(35, 49)] and taken[17:] == [(62, 63), (63, 64)]
+    assert end == 65
+    assert g.searches(cmds, 4) == [(1, 15, "reset"), (20, 32, "cal"), (49, 61, "periodic")]
+    # at ctrl's default no periodic search comes: the NOPs run on and the READ is taken at 50
+    ops, end = g.schedule(cmds)
+    assert (ops[-1].taken, end) == (50, 52)
+    assert [k for _, _, k in g.searches(cmds)] == ["reset", "cal"]
+
+
+def test_schedule_refuses_what_it_does_not_model():
+    with pytest.raises(program.ProgramError):
+        g.schedule([program.cal_op(), program.reset_op(at=6)])
+    for bad in (3, 31, 5.0, True):
+        with pytest.raises(program.ProgramError):
+            g.schedule([program.nop_op()], bad)
+
+
 def test_schedule_refuses_garbled_input():
     with pytest.raises(program.ProgramError):
         g.schedule([program.read_op(1), ("3", 0)])
@@ -138,7 +192,7 @@ def test_schedule_refuses_garbled_input():
 
 
 def test_cycle_budgets():
-    for name, most in (("column", 90), ("decide", 75)):
+    for name, most in (("column", 122), ("decide", 75), ("decide_short", 46)):
         _, _, ops, end = g.BENCHES[name]()
         assert g.t_stop(end) / g.TCLK < most
 
@@ -229,9 +283,124 @@ def test_schedule_miss_is_counted(tmp_path):
 
 # ---- the committed outputs are the generator's
 
-@pytest.mark.parametrize("name", ["column", "decide"])
+@pytest.mark.parametrize("name", ["column", "decide", "decide_short"])
 def test_committed_files_are_current(name):
     lines, cmds, _, _ = g.BENCHES[name]()
     with open(os.path.join(BENCHES, f"{name}.sp")) as f:
         assert f.read() == "\n".join(lines) + "\n"
     assert program.read(os.path.join(BENCHES, "programs", f"{name}.prog")) == cmds
+
+
+def test_column_logic_build_matches_the_makefile():
+    text = open(os.path.join(HERE, "..", "mk", "rtl.mk")).read()
+    assert re.search(r"^COLUMN_CAL_EVERY := (\d+)$", text, re.M).group(1) == str(g.COLUMN_CAL_EVERY)
+    lines, _, _, _ = g.BENCHES["column"]()
+    assert any(f"build/rtl/macsum_cosim_cal{g.COLUMN_CAL_EVERY}.vvp" in line for line in lines)
+    for name in ("decide", "decide_short"):
+        lines, _, _, _ = g.BENCHES[name]()
+        assert any("build/rtl/macsum_cosim.vvp" in line for line in lines)
+
+
+# ---- the model against the logic: Icarus runs the harness and ctrl around rtl/tests/tb_macsum.sv's
+# behavioural column and prints when each operation and search happens
+
+def _icarus_trace(tmp_path, prog, cal_every):
+    root = os.path.join(HERE, "..")
+    vvp = tmp_path / f"tb{cal_every}.vvp"
+    sources = [os.path.join(root, f) for f in ("rtl/ctrl.sv", "rtl/calib.sv", "benches/harness/macsum_harness.sv",
+                                               "benches/harness/macsum_cosim.sv", "rtl/tests/tb_macsum.sv")]
+    subprocess.run([shutil.which("iverilog") or "iverilog", "-g2012", f"-Ptb_macsum.CAL_EVERY={cal_every}",
+                    "-s", "tb_macsum", "-o", str(vvp)] + sources, check=True, capture_output=True, text=True)
+    run = subprocess.run([shutil.which("vvp") or "vvp", "-n", str(vvp), f"+prog={prog}", "+trace",
+                          "+expect_errors=-1"], capture_output=True, text=True, timeout=120)
+    ops, found = [], []
+    for m in re.finditer(r"performed after edge (\d+): x (\w+) r (\w+) wr (\d) rd (\d)", run.stdout):
+        n, x, r, wr, rd = int(m[1]), int(m[2], 16), int(m[3], 16), int(m[4]), int(m[5])
+        if not (wr and x == 0):                      # reference writes are not in the schedule
+            ops.append((n, x, 0 if wr else r, rd, wr))
+    for m in re.finditer(r"search from edge (\d+) to (\d+)", run.stdout):
+        found.append((int(m[1]), int(m[2])))
+    done = re.search(r"program done at (\d+) ps", run.stdout)
+    assert done and ops, run.stdout[-3000:]
+    return ops, found, int(done[1])
+
+
+def _model_trace(cmds, cal_every):
+    ops, end = g.schedule(cmds, cal_every)
+    rows = [(op.perform, op.x, op.r, op.rd, int(op.cmd.op == program.WRITE)) for op in ops
+            if op.cmd.op in (program.READ, program.COMPUTE, program.WRITE) and (op.x or op.r)]
+    # the test sees the search after reset from the edge where ctrl's synchronised reset ends
+    found = [(first + 2 if kind == "reset" else first, last) for first, last, kind in g.searches(cmds, cal_every)]
+    return rows, found, end
+
+
+@pytest.mark.parametrize("name,cal_every", [("column", None), ("decide", 13), ("decide_short", 13),
+                                            ("cosim_cal_known", 4), ("cosim_cal_known", 13),
+                                            ("rtl_cal", 5), ("rtl_cal", 13), ("rtl", 5)])
+def test_schedule_matches_the_logic(tmp_path, name, cal_every):
+    if name in g.BENCHES:
+        prog = os.path.join(BENCHES, "programs", f"{name}.prog")
+        cal_every = cal_every or g.COLUMN_CAL_EVERY
+        cmds = program.read(prog)
+    elif name == "cosim_cal_known":
+        prog = os.path.join(CASES, "cosim_cal_known.prog")
+        cmds = program.read(prog)
+    else:
+        cmds = program.PROGRAMS[name]()
+        cmds = [c for c in cmds if not (c.op == program.RESET and c.x)]   # not modelled: a reset in a search
+        prog = tmp_path / f"{name}.prog"
+        program.write(cmds, prog)
+    ops, found, done_ps = _icarus_trace(tmp_path, prog, cal_every)
+    m_ops, m_found, end = _model_trace(cmds, cal_every)
+    assert ops == m_ops
+    assert found == m_found
+    # the test's clock rises at (n - 1/2) 8 ns; done is set at the falling edge after edge `end`
+    assert done_ps == end * 8000
+
+
+# ---- the search lines of the decks, on made-up waveforms
+
+def _run_search_deck(tmp_path, first_code, sae_late, t0_last):
+    """One search from edge 1 (kind "cal"): SAE rises 2 ns after every edge (or 5 ns after edge 2 when
+    sae_late), trim holds first_code over the first trial cycle and ends with bit 0 at t0_last."""
+    tclk = g.TCLK
+    found = [(1, 13, "cal")]
+    n1, n2 = 2, 13
+    sae = [(0, 0)]
+    for n in range(1, 16):
+        t0 = n * tclk + (5e-9 if (sae_late and n == n1) else 2e-9)
+        sae += [(t0, 0), (t0 + 0.1e-9, 1.2), (n * tclk + 6e-9, 1.2), (n * tclk + 6.1e-9, 0)]
+    lines = ["* search lines of gen_cosim on made-up waveforms", ".subckt fake vdd",
+             "Vsae sae 0 PWL(" + " ".join(f"{t:.4e} {v}" for t, v in sae) + ")", ".ends fake", "XCOL vdd fake",
+             "VDD vdd 0 1.2"]
+    for k in range(6):
+        v_first = 1.2 if (first_code >> k) & 1 else 0
+        v_last = 1.2 if (k == 0 and t0_last) else 0
+        lines.append(f"VT{k} t{k} 0 PWL(0 0 {n1 * tclk - 3e-9:.4e} {v_first} {n1 * tclk + 7e-9:.4e} {v_first} "
+                     f"{n1 * tclk + 7.1e-9:.4e} 0 {n2 * tclk - 3e-9:.4e} 0 {n2 * tclk - 2.9e-9:.4e} {v_last})")
+    for i in range(16):
+        lines += [f"VX{i} x{i} 0 0", f"VR{i} r{i} 0 0"]
+    lines += ["VWR wr 0 0", "VRD rd 0 0", ".control", f"tran 20p {16 * tclk:.4e}", "let vh = v(vdd)[0] / 2",
+              g.word_let("xw", "x"), g.word_let("rw", "r"), "let cw = (v(wr) gt vh) + 2*(v(rd) gt vh)",
+              g.bits_let("tw", [f"t{k}" for k in range(6)]), "let schedule_misses = 0"]
+    lines += g.search_lines(found) + ["print schedule_misses", ".endc", ".end"]
+    deck = tmp_path / "search.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    run = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", str(deck)], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    m = re.search(r"^schedule_misses = (\S+)", run.stdout, re.M)
+    assert m, run.stdout
+    return float(m[1])
+
+
+@pytest.mark.parametrize("first_code,sae_late,t0_last,misses", [
+    (32, False, True, 0),       # the search where the schedule puts it
+    (48, False, True, 1),       # first trial not 100000
+    (16, False, True, 1),       # first trial one bit off (a swapped order of bits)
+    (32, True, True, 1),        # its SAE rise outside the cycle
+    (32, False, False, 1),      # the last trial cycle without bit 0: the search ended early
+])
+def test_search_lines(tmp_path, first_code, sae_late, t0_last, misses):
+    assert _run_search_deck(tmp_path, first_code, sae_late, t0_last) == misses

@@ -191,6 +191,24 @@ def test_opposite_extremes():
     assert offset.opposite(1.0, offset.VDD_EXTREMES) == [1.32]
 
 
+def test_recal_moves_stay_inside_the_range():
+    # hot end: 10 K down; 1.0 V: 5 % up
+    assert offset.recal_moves(85.0, 1.0) == pytest.approx((75.0, 1.05))
+    # cold end: 10 K up; 1.32 V: 5 % down, since 1.386 V leaves the range
+    assert offset.recal_moves(-20.0, 1.32) == pytest.approx((-10.0, 1.254))
+    # inside: 10 K down, 5 % up
+    assert offset.recal_moves(27.0, 1.2) == pytest.approx((17.0, 1.26))
+    # -15 C: -25 C leaves the range, so up
+    assert offset.recal_moves(-15.0, 1.0) == pytest.approx((-5.0, 1.05))
+
+
+def test_recal_moves_reject_a_point_outside_the_range():
+    with pytest.raises(ValueError):
+        offset.recal_moves(27.0, 1.5)
+    with pytest.raises(ValueError):
+        offset.recal_moves(120.0, 1.2)
+
+
 def test_main_fails_without_environment(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)

@@ -54,6 +54,10 @@ def test_line_format():
     assert program.compute_op(0x00FF, 3, 0x0F0F).line() == "3 00ff 3 0 0 1 1"
     assert program.write_op(10, 1).line() == "1 0000 0 1 a 0 0"
     assert program.reset_op().line() == "4 0000 0 0 0 0 0"
+    assert program.reset_op(at=6).line() == "4 0006 0 0 0 0 0"
+    assert program.cal_op().line() == "5 0001 0 0 0 0 0"
+    assert program.cal_op(20).line() == "5 0014 0 0 0 0 0"
+    assert program.parse_line("5 000e 0 0 0 0 0") == program.cal_op(14)
 
 
 def test_write_then_read_round_trip(tmp_path):
@@ -91,8 +95,10 @@ def test_missing_file_raises(tmp_path):
     "3 10000 3 0 0 1 1",         # x out of range
     "3 00ff 10 0 0 1 1",         # thr out of range
     "1 0000 0 2 0 0 0",          # wdata out of range
-    "5 0000 0 0 0 0 0",          # no such op
-    "4 0000 1 0 0 0 0",          # RESET with a field set
+    "6 0001 0 0 0 0 0",          # no such op
+    "5 0000 0 0 0 0 0",          # CAL for no edge
+    "5 0001 0 0 3 0 0",          # CAL with a field other than x set
+    "4 0000 1 0 0 0 0",          # RESET with a field other than x set
     "3 0x0f 3 0 0 1 1",          # prefix
     "3 -0f 3 0 0 1 1",           # sign
     "3 00ff 3 0 0 1 2",          # check out of range
@@ -110,6 +116,9 @@ def test_garbled_line_raises(text):
     lambda: program.write_op(0, 2),
     lambda: program.read_op(0, 0x10000),
     lambda: program.write([("3", 0)], "unused"),
+    lambda: program.cal_op(0),
+    lambda: program.cal_op(0x10000),
+    lambda: program.reset_op(at=-1),
 ])
 def test_bad_arguments_raise(call):
     with pytest.raises(program.ProgramError):
@@ -128,6 +137,27 @@ def test_rtl_program_checks_both_sides_of_every_threshold():
     for thr in range(1, 16):
         assert (thr, 0) in seen and (thr, 1) in seen
     assert sum(c.op == program.RESET for c in cmds) >= 2
+
+
+def test_cal_program_requests_around_commands():
+    cmds = program.rtl_cal_program()
+    ops = [c.op for c in cmds]
+    assert ops.count(program.CAL) == 10
+    # after the first COMPUTE following a reset (T not 0), while ctrl writes the reference: twice
+    fresh, after_first = True, 0
+    for c, d in zip(cmds, cmds[1:]):
+        if c.op == program.RESET:
+            fresh = True
+        elif c.op == program.COMPUTE:
+            after_first += fresh and c.thr != 0 and d.op == program.CAL
+            fresh = False
+    assert after_first == 2
+    # one held, one followed by a reset during its search, one right after a read and after a write
+    assert any(c.op == program.CAL and c.x > 12 for c in cmds)
+    assert any(a.op == program.CAL and b.op == program.RESET and 0 < b.x < 12 for a, b in zip(cmds, cmds[1:]))
+    assert any(a.op == program.READ and b.op == program.CAL for a, b in zip(cmds, cmds[1:]))
+    assert any(a.op == program.WRITE and b.op == program.CAL for a, b in zip(cmds, cmds[1:]))
+    assert ops[-1] == program.CAL
 
 
 def test_miss_program_has_three_wrong_expectations():

@@ -1,6 +1,8 @@
 // macsum_cosim: the logic as ngspice's d_cosim sees it (bench code): the
 // host macsum_harness around the product logic macsum_ctrl, with one input
-// vector and output vectors in a fixed order.
+// vector and output vectors in a fixed order. CAL_EVERY is passed to ctrl:
+// `make rtl` builds it with ctrl's default and with the column bench's small
+// value (mk/rtl.mk).
 //
 // ngspice's Icarus shim (ivlng) maps the a-device's nets onto the top
 // module's ports in declaration order, the first net of each port being its
@@ -14,14 +16,16 @@
 // benches/include/logic.inc lists the nets in this order.
 `timescale 1ns / 1ps
 
-module macsum_cosim (
+module macsum_cosim #(
+    parameter int CAL_EVERY = 13
+) (
     input  logic [1:0]  din,
     output logic [31:0] drow,
     output logic [9:0]  dctl,
     output logic [12:0] dstat
 );
     logic        clk, dec;
-    logic        rst_n, wdata, wr, dc, dr, rd, cal_done, busy, result;
+    logic        rst_n, cal, wdata, wr, dc, dr, rd, cal_done, busy, result;
     logic        done, expected, load_failed;
     logic [1:0]  op;
     logic [3:0]  thr, wrow;
@@ -34,12 +38,12 @@ module macsum_cosim (
 
     macsum_harness u_host (
         .clk (clk), .cal_done (cal_done), .busy (busy), .result (result), .dec (dec),
-        .rst_n (rst_n), .op (op), .x (x), .thr (thr), .wdata (wdata), .wrow (wrow),
+        .rst_n (rst_n), .cal (cal), .op (op), .x (x), .thr (thr), .wdata (wdata), .wrow (wrow),
         .errors (errors), .done (done), .expected (expected), .load_failed (load_failed)
     );
 
-    macsum_ctrl u_ctrl (
-        .clk (clk), .rst_n (rst_n), .op (op), .x (x), .thr (thr), .wdata (wdata), .wrow (wrow), .dec (dec),
+    macsum_ctrl #(.CAL_EVERY(CAL_EVERY)) u_ctrl (
+        .clk (clk), .rst_n (rst_n), .op (op), .x (x), .thr (thr), .wdata (wdata), .wrow (wrow), .cal (cal), .dec (dec),
         .row_x (row_x), .row_r (row_r), .wr (wr), .dc (dc), .dr (dr), .rd (rd), .trim (trim),
         .cal_done (cal_done), .busy (busy), .result (result)
     );
@@ -56,9 +60,11 @@ module macsum_cosim (
         dstat[4] = done; dstat[3] = cal_done; dstat[2] = result; dstat[1] = expected; dstat[0] = busy;
     end
 
-    // the searched code is launched at the falling edge after cal_done rises
-    always @(posedge cal_done) begin
-        @(negedge clk);
-        #0.001 $display("macsum_cosim: calibration done at %0t ps, trim code %0d", $time, trim);
+    // the searched code is launched at the falling edge after each search ends
+    always @(negedge u_ctrl.searching) begin
+        if (rst_n === 1'b1) begin
+            @(negedge clk);
+            #0.001 $display("macsum_cosim: calibration done at %0t ps, trim code %0d", $time, trim);
+        end
     end
 endmodule

@@ -7,8 +7,10 @@ nulled at every start-up by a 6-bit successive-approximation trim that the logic
 decision at one count from the threshold, for thresholds 1 to 15, from 1.0 to 1.32 V and -20 to 85 C, over
 corners and mismatch.
 
-State: first cut of every block as transistors (schematic, not drawn), the logic in the loop through
-ngspice's d_cosim, every bench of the specification's rows but the model, yield, logic-bench and flow rows.
+State: every block as transistors; the sense amplifier redesigned (a first stage at a fixed current from a
+constant-gm bias, a switched trim) and drawn with its trim array, the precharge drawn; the logic in the loop
+through ngspice's d_cosim, with recalibration on request and every 2^CAL_EVERY cycles. Not built yet: the
+model, yield, the logic's own bench and flow, and the datasheet (signoff/pending lists every open item).
 
 ## Block diagram
 
@@ -19,7 +21,8 @@ ngspice's d_cosim, every bench of the specification's rows but the model, yield,
  | rtl/ctrl.sv + rtl/calib.sv            |----------->| cells/timing.sp   |-- PRE_B, WLEN, SAE, WE
  |  popcount P, reference rows           |  R[15:0]   | replica pulse,    |
  |  therm(max(P,T)), reference rewrite,  |  WR DC DR  | dummy row, SAE    |
- |  write/read sequencing, SAR trim;     |  RD T[5:0] | latch             |
+ |  write/read sequencing, SAR trim      |  RD T[5:0] | latch             |
+ |  after reset, on cal, periodically;   |            |                   |
  |  outputs launched on CLK fall         |            +-------------------+
  +-------------------^-------------------+
                      | DEC (sampled at the next CLK rise)
@@ -28,8 +31,9 @@ ngspice's d_cosim, every bench of the specification's rows but the model, yield,
  BL_C / BLB_C: precharge, write_driver       BL_R / BLB_R: precharge, write_driver
       |  BLB_C -> INP                             | BLB_R -> INR
       |  BL_C  -> INB                             |
-      +-------------> cells/sense_amp.sp: INN = RD ? INB : INR; StrongARM; trim T[5:0] on the
-                      integration nodes; NAND output latch -> DEC
+      +-------------> cells/sense_amp.sp: INN = RD ? INB : INR; latch on a current-source tail
+                      (constant-gm bias); switched trim T[5:0] on the integration nodes;
+                      NAND output latch -> DEC
 ```
 
 Leaves (one hand-written subcircuit a file, each size's reason beside the device): cells/bitcell.sp,
@@ -86,11 +90,11 @@ failing item stands in signoff/pending.
 
 ```
 make main   # the main job: the column bench at typical (logic in d_cosim), the step bench at typical and
-            # the plot of bitline voltage at sense time against count (docs/step_tt.png)
+            # the plot of bitline voltage at sense time against count (doc/step_tt.png)
 make test   # everything CI runs (.ci/run calls it): Python packages, every generated file rebuilt and
-            # compared, the logic built and tested, the Python tests, `signoff run` on each
-            # configuration in signoff/, the trim's cover of the pre-trim sigma at the least range
-            # over the corners (benches/trim_cover.py), and the open items of signoff/pending
+            # compared, the logic built and tested, the Python tests, the layouts drawn and checked
+            # (the kit's KLayout LVS and DRC, the own LU.b and wide-line spacing check), `signoff run`
+            # on each configuration in signoff/, and the open items of signoff/pending
 ```
 
 Other targets are listed at the top of the Makefile.
@@ -104,8 +108,8 @@ Other targets are listed at the top of the Makefile.
   decide: typed out by benches/gen_cosim.py with their harness programs), the offset command bench
   (benches/offset.py), the trim-cover figure (benches/trim_cover.py, run on signoff's values.csv) and the plot
   script.
-- docs/design-notes.md: each design failure met, its cause and fix. docs/review.md: the design review's
+- doc/design_notes.md: each design failure met, its cause and fix. docs/review.md: the design review's
   findings, the run that shows each, and each bench's CI time. doc/design_review.rst: review cases that held.
-  docs/notes/sense_amp.md, rtl/notes.md, design/NOTES.md, design/sizing.md: block notes.
+  doc/sense_amp.md, rtl/notes.md, design/NOTES.md, design/sizing.md: block notes.
 - tests/: Python tests of the measurement scripts (tests/cases/ holds their inputs) and the planted fault
   (tests/faults/).

@@ -1,6 +1,54 @@
 # Logic and d_cosim bridge: design notes
 
-What was run (this first cut): `make rtl rtl-test rtl-synth logic-smoke` (via a Makefile that only
+## Recalibration: the cal contract
+calib searches the trim code after every reset, when you raise `cal`, and every 2^CAL_EVERY cycles.
+
+- `cal` is a request, synchronous to `clk` like the commands. A rising edge seen at a rising clock edge is
+  one request: a pulse of one cycle is enough, and a level you hold gives one search, however long you
+  hold it. A `cal` already high when reset ends counts as seen.
+- `busy` rises at the edge after ctrl sees the request (a command taken at that same edge still runs)
+  and stays high until the search ends. Present commands only while `busy` is 0, as always; none is lost.
+- The search starts at the first edge where no command is in flight or held: a COMPUTE that needs the
+  reference rewritten gets its writes and its own cycle first. It starts at most 3 edges after the
+  request and ends 12 edges after it starts; the next command is taken the edge after. A request that
+  comes during a search gets another search right after it. Latencies of commands do not change.
+- The code in use stays on `trim` until the search ends, apart from the search's own trial codes (no
+  command runs then), and the new code replaces it at once. `cal_done` stays 1 through these searches.
+- The periodic search comes 2^CAL_EVERY rising edges after the last search ended (any search restarts the
+  count), so the code in use is never older than 2^CAL_EVERY + 15 cycles while the clock runs.
+
+Raise `cal` after each of these, before the next COMPUTE or READ that counts:
+- a clock stop (the cycle count that bounds the drift stops with it; the die does not stop cooling),
+- a reset of your system that did not reset ctrl (ctrl's own reset starts a search by itself),
+- a change of the supply (the periodic search bounds temperature, not a supply step).
+
+CAL_EVERY. Default 13: a search every 8192 cycles. The specification asks for a cycle of at most 10 ns
+(100 MHz) and sets no slowest clock; this logic takes 1 MHz as the slowest clock that it serves without
+your help, and 1 K/ms as the fastest that the die temperature moves. At 1 MHz, 8192 + 15 cycles are
+8.2 ms, in which the die moves at most 8.2 K: less than the 10 K that the drift rows bound (offset bench,
+trim_drift: -10 K and +5 % supply at ss_hot with the code kept). At 100 MHz the searches hold about 13
+of every 8207 cycles (0.16 %). Below 1 MHz, or faster than 1 K/ms, raise `cal` yourself at least every
+10 ms divided by your rate in K/ms. CAL_EVERY is a parameter of macsum_ctrl (4 to 30); the column bench's
+logic is built with 5 (a search every 32 cycles) so that one periodic search falls inside its run.
+
+What was run (recalibration): `make rtl rtl-test rtl-synth` and `python3 -m pytest tests/test_program.py
+tests/test_gen_cosim.py tests/test_decide.py`; rtl-synth is yosys's generic synthesis (576 cells, from 476
+before recalibration). Each of these changes to a copy of the RTL failed rtl-test (12 tried, each once):
+a search that starts while a COMPUTE's reference writes are pending; busy without the waiting request;
+busy without the search; cal taken as a level; a request not cleared at the search's start; the timer one
+edge short; the code built in place (the held code changes during a search); a cal at the start edge
+dropped; a cal during a search dropped; cal_done falling during a search; trial codes on trim while a
+request waits. The timer counting while a request waits gives the same behaviour and passes.
+Bench runs (`signoff sim signoff/macsum.toml ... --samples 0`, two at a time, precharge extracted from
+its layout of the day, the other leaves schematic): column (CAL_EVERY = 5: the power-up search, one on
+cal, one periodic, one after a reset; 120.8 cycles) at the five corners with the first cut's sense
+amplifier: errors 0, schedule_misses 0, least margin 12.96 (ss_hot) to 19.92 mV (ff_cold), 352 to 419 s
+a run; again at tt and ss_hot with the sense amplifier under redesign: errors 0, 13.49 and 10.57 mV,
+438 and 400 s. decide with benches/decide.py and the redesign: full deck at tt 0 wrong, 15.88 mV, 286 s;
+at ss_hot 0 wrong, 12.25 mV, 260 s; short deck, mismatch samples 1 and 2 at ss_hot: 0 wrong, codes 19
+and 40, 8.09 and 8.27 mV, 141 and 151 s (the full deck at 72.8 cycles, the short one at 44.8).
+
+What was run (the first cut): `make rtl rtl-test rtl-synth logic-smoke` (via a Makefile that only
 includes mk/rtl.mk) and `python3 -m pytest tests/test_program.py`. `logic-smoke` ran standalone at
 tt, 1.2 V, 27 C; benches/logic_smoke.sp also ran once through `signoff sim` at ss_hot (1.0 V, 85 C)
 from a throwaway configuration, with the same figures (trim 47, 0 errors). The OpenROAD flow was
@@ -25,6 +73,18 @@ typical Liberty with dfflibmap and abc by hand, 100 of them flip-flops).
    first threshold after power-up and after each reset was 0, which takes the other path. Fix: the
    program starts at T = 5 and, before each reset, leaves T = 15 in the reference, then uses T = 2.
    The miss program first had a deliberate miss on a tie (S = T, unchecked); it now uses T = 5.
+
+6. Searches hold busy, and the harness found the edge where ctrl issued a READ or COMPUTE as the edge
+   before busy fell: a periodic search that started right after a take moved that edge by 12 and the
+   harness compared the wrong cycle. Fix: the harness works the issue edge out from ctrl's documented
+   latencies (it tracks the reference's threshold itself), so a search that delayed an issue is a
+   wrong decision.
+7. A program that ended in a CAL was done before its search began (the harness took the edge after the
+   CAL, where busy is still 0, as the end). Fix: the harness ends, and a RESET waits, at least two edges
+   after a CAL, so the search's busy is seen first.
+8. The test program held cal for 20 edges; the CAL two lines later came while cal was still high and
+   made no rising edge, so its search never came. Fix: the program holds cal for 14 edges (through its
+   search); a CAL while cal is high only extends it (benches/harness/macsum_harness.sv says so).
 
 ## Faults the Icarus test catches (each tried once on a copy of the RTL)
 Outputs launched on the rising edge; result sampled one edge early; SAR bit kept on dec = 1; SAR

@@ -103,6 +103,46 @@ not kept); the benches in benches/ are the runs that count.
 - Cause: the offset of the StrongARM's latch NMOS is divided by the pair's gain only while the integration nodes
   stay above the pair's saturation edge, so it changes with the bitline common mode (count 0 against count 15);
   the integration-node trim refers to the input through I/gm, which moves with common mode and temperature.
-- Tried in this attempt (docs/notes/sense_amp.md, items 3 and 5): latch NMOS 1u/0.13u to 2u/1u and tails
+- Tried in this attempt (doc/sense_amp.md, items 3 and 5): latch NMOS 1u/0.13u to 2u/1u and tails
   0.3u to 0.8u; kept 1.5u/0.5u on a 0.4u/0.3u tail. Not fixed. Next attempt: a trim referred at the inputs
   (charge injection on INP/INN), or a latch whose integration current does not depend on common mode.
+
+## Residual offset over common mode (sense_amp, attempt 2 of 3)
+- Built: a first stage that integrates at a fixed current. The tail switch became a current source (NMOS,
+  L = 0.5u, gate at a bias VB) with a wide SAE switch between it and the pair's source; VB from a long PMOS with
+  its gate at VSS into a diode-connected unit of the tail; the trim unit a PMOS switch in series with an NMOS
+  gate capacitor (0.15u/0.3u), so that its off state nearly vanishes.
+- Seen (scratch runs of the offset bench on the schematic, nominal devices, ss_hot, sf_cold and tt):
+  - with the pair's source left floating in reset, S rose to about VDD - Vth; at SAE the 35 uA tail first had
+    to pull it down, and the decision took 2.7 ns at ss_hot; a floating bitline fell 70 to 165 mV at count 0
+    as the pair's channel charge was drawn from it;
+  - the trim step was 2.5 mV at ss_hot and 3.4 mV at tt (range from mid code 80 mV), against 1.0 mV;
+  - the code kept after the supply moved to its other end left 3.8 mV (drift_vdd_mv), since the bias current
+    followed the supply (finding R7 of the sense amplifier's review).
+- Cause: a capacitor behind a switch is about 0.9 fF switched, three times the unit that an LSB of 1 mV allows
+  on about 25 fF a side; a bias from a device against a rail moves with the supply; S has no path to its working
+  level while the tail is off.
+- Fix (attempt 3): a constant-gm bias; a trickle of about half a bias unit from S, so S rests near its level; the
+  unit reduced to the switch alone (its channel is the capacitor).
+
+## Residual offset over common mode (sense_amp, attempt 3 of 3)
+- Built (cells/sense_amp.sp): constant-gm bias (K = 8, rhigh 0.5u x 24u, about 1 uA) with start-up; tail
+  current source 32u/0.5u (43 bias units, 31 to 61 uA over the corners) under a 4u SAE switch; trickle 0.4u;
+  pair 16u/0.18u (2.9 um2); trim unit a minimum PMOS switch to a floating diffusion.
+- Tried on the way (scratch runs of the offset bench, ss_hot, sf_cold, tt): pair 8u/0.35u, 12u/0.25u,
+  10u/0.15u, 16u/0.13u and 16u/0.18u; tail 24u to 96u; latch NMOS 2u/1u. The pair's shape set the reach
+  ratio at ss_hot (0.68 for 10u/0.15u, 0.86 for 12u/0.25u, 0.94 for 16u/0.18u); 16u/0.13u decided fastest at
+  count 0 (1.47 ns) but slowest at count 15 (2.29 ns). The inputs held by their sources instead of floating gave
+  the same reach ratio at tt (0.64 against 0.65), so kickback is not its cause.
+- Seen (`signoff sim signoff/macsum.toml offset --samples 0`, five corners, schematic): residual 0.45 to
+  0.92 mV; LSB 0.69 to 1.09 mV (0.78 mV at ss_hot); reach from mid code 21.8 mV (sf_cold) to 34.0 mV; drift
+  0.95 to 1.80 mV; recalibration bound 0.52 to 0.95 mV. The reach ratio is 0.94 at ss_hot but 0.49 (sf_cold),
+  0.66 (tt), 0.68 (fs_cold) and 0.74 (ff_cold) against 0.85: NOT met.
+- Cause of the reach ratio that remains: at count 0 the pair's gate sits at VDD, so its drain reaches the
+  saturation edge (VDD - Vth) at about the latch NMOS's trip point, and in the last part of integration its gain
+  falls; an imbalance of the nodes is then referred to the input through a smaller gain, so the trim reaches
+  further at count 0 than at count 16. At sf_cold and ss 1.0 V -20 C the count-16 common mode (0.55 V, the
+  bench's 0.45 VDD swing) leaves the tail source 50 to 90 mV, under its saturation voltage, so the current
+  falls there as well (finding R1).
+- Left: the row trim_reach stands in signoff/pending with these figures. The residual the row guards is measured
+  directly at counts 0, 1, 8 and 15 in 40 samples (residual_offset).

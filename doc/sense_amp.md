@@ -1,0 +1,61 @@
+# Sense amplifier
+
+Block: `cells/sense_amp.sp` (hand-written). Benches: `benches/offset.py` (offset, trim, drift, decision time,
+energy; signoff command bench, tests in `tests/test_offset.py`) and `benches/bias.sp` (start-up of the bias).
+Every figure here is from the schematic (kit devices, estimated wire loads of 0.3 to 0.5 fF on the inner nodes),
+ngspice 45, one thread a run, unless it says "extracted".
+
+## What it is
+
+- Input select: four equal transmission gates (NMOS 3u, PMOS 6u). GP gets an always-on gate from INP and an
+  always-off gate whose far side is VDD; GN gets INR (RD = 0) or INB (RD = 1). Each of GP, GN sees one on and
+  one off gate, and each bitline one gate.
+- First stage: NMOS pair 16u/0.18u on a tail current source (32u/0.5u, gate at VB) under a 4u SAE switch. The
+  switch sits between the pair's source S and the source's drain, so the current source keeps its gate at VB
+  through reset. A trickle device (0.4u/0.5u, gate at VB) keeps S near its working level while SAE is low.
+- Bias: a constant-gm cell (a diode unit of the tail and eight units over a 0.5u x 24u rhigh resistor, a 1:1
+  PMOS mirror) sets about 1 uA, nearly independent of the supply; a start-up branch pulls the mirror on while
+  VB is low and turns off once it is up. VB is decoupled by a 4u x 4u gate.
+- Latch: cross-coupled NMOS 1.5u/0.5u from the integration nodes XP, XN; cross-coupled PMOS 0.7u/0.2u; four
+  reset PMOS.
+- Trim: six binary bits on XP and XN. The unit is a minimum PMOS switch from the integration node to a floating
+  diffusion: conducting, the node sees its channel and the diffusion; off, only the junction and overlap. Bit k
+  puts 2^k units on side P when Tk = 1 and on side N when 0, with one always-off unit on P and one always-on on
+  N, so code 32 loads both sides alike and the total is the same at every code. Higher code: DEC = 1 more often
+  (offset moves up), as the SAR in rtl/calib.sv assumes.
+- Output: OP and ON each drive an inverter (in the same state at every SAE rise) and a second inverter into a
+  NAND SR latch that holds DEC until the next decision.
+
+## How you use it
+
+SAE low resets it and lets the bitlines precharge; SAE high decides. DEC = 1 means INP was below INN. Keep the
+trim code the logic found; search it again (raise `cal`) after a clock stop, a reset or a supply change, and let
+the logic search every 2^CAL_EVERY cycles (rtl/notes.md). The bias runs whenever the supply is up and settles
+from a supply ramp of 1 us or 10 us (bias bench).
+
+## The offset bench
+
+One ngspice process a run (`ngspice -p`, commands through a pipe), so one mismatch draw serves every simulation
+of the sample. Each decision is one transient: INP, INR and INB start at VDD, move to their levels through
+1 kOhm onto 86 fF (a bitline's capacitance), are cut loose from their sources 0.1 ns before SAE rises through a
+kit buffer, and float through the decision, so the pair's kickback moves them as it moves a bitline. The offset
+is the input difference where DEC flips, found by 12 halvings of -64..+64 mV. The higher input sits at the
+count's level VDD - n x step, step = min(30 mV, 0.45 VDD / 16): the lowest common modes the column's budget
+allows (0.55 V at count 16, 1.0 V). The SAR runs as the logic does, from code 0, MSB first, inputs at VDD.
+
+Figures: pretrim_mv (mid code, count 0), range_mv (least reach from mid code), lsb_mv, reach_ratio (full range
+at count 16 over count 0), code, residual_mv (worst of counts 0, 1, 8, 15 after the SAR), t_decide_ps and
+t_decide_count15_ps (SAE to DEC, 5 mV beyond the trimmed offset), energy_fj (one whole cycle of the sense
+amplifier's supply), drift_residual_mv (the code used at the other temperature and supply ends),
+recal_residual_mv (the code kept after -10 K, or +10 K at the cold end, and after +5 % supply, or -5 % where
+that leaves 1.0 to 1.32 V: the moves that recalibration bounds).
+
+## Figures
+
+FIGURES
+
+## History
+
+The first cut (a StrongARM on a tail switch, MOS gate-capacitor trim units) missed the residual offset: 0.4 to
+5.7 mV in 40 samples at ss_hot, a reach ratio of 0.35 to 0.77 and a least reach of 3.1 pre-trim sigma. Attempts
+2 and 3 and what each showed are in doc/design_notes.md.
