@@ -37,7 +37,7 @@ gen-check:
 	@rm -rf build/gen && mkdir -p build/gen
 	@git ls-files -z | xargs -0 -I{} cp --parents {} build/gen/ 2>/dev/null || cp -r column benches cells build/gen/
 	@$(MAKE) -s -C build/gen -f $(CURDIR)/Makefile gen PYTHON=$(PYTHON) > /dev/null
-	@fail=0; for f in $(GENERATED) $$(cd build/gen && ls benches/column.sp benches/decide.sp benches/programs/*.prog 2>/dev/null); do \
+	@fail=0; for f in $(GENERATED) $$(cd build/gen && ls benches/column.sp benches/decide.sp benches/decide_short.sp benches/programs/*.prog 2>/dev/null); do \
 	  if ! cmp -s "$$f" "build/gen/$$f"; then echo "gen-check: $$f differs from what its generator writes now"; fail=1; fi; \
 	done; [ $$fail = 0 ] && echo "gen-check: every generated file is current"
 

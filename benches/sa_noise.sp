@@ -27,6 +27,7 @@ RSAE saes saer 100
 XSAEB sae saer vdd 0 sg13g2_buf_2
 XDUT inp inr inp lo sae hi lo lo lo lo lo dec vdd 0 sense_amp
 * holds for the operating point: 1 Ohm in the noise analysis, 1e15 Ohm in the transient
+* (there also 1 nH: 1 GH stopped the transient's first steps at count 0, timestep too small)
 LXP xdut.xp lxp 1e9
 RXP lxp hxp 1
 VXP hxp 0 DC {vdd}
@@ -46,6 +47,10 @@ alter RXP 1e15
 alter RXN 1e15
 alter ROP 1e15
 alter RON 1e15
+alter LXP 1e-9
+alter LXN 1e-9
+alter LOP 1e-9
+alter LON 1e-9
 tran 5p 4n
 let vh = v(vdd)[0] / 2
 meas tran t_sae when v(sae)=$&vh rise=1
@@ -72,6 +77,10 @@ alter @vxp[dc] = $&vxm
 alter @vxn[dc] = $&vxm
 alter @vop[dc] = $&vom
 alter @von[dc] = $&vom
+alter LXP 1e9
+alter LXN 1e9
+alter LOP 1e9
+alter LON 1e9
 alter RXP 1
 alter RXN 1
 alter ROP 1

@@ -114,14 +114,6 @@ XB4 ONB ONI VDD VSS sa_inv
 * NAND SR latch: ON low sets DEC, OP low clears it
 XL1 DEC ONB DECB VDD VSS sa_nand2
 XL2 DECB OPB DEC VDD VSS sa_nand2
-
-* ---- estimated wire loads (kit wire-load element), until drawn
-XW1 XP VSS cparasitic c=0.5f
-XW2 XN VSS cparasitic c=0.5f
-XW3 OP VSS cparasitic c=0.3f
-XW4 ON VSS cparasitic c=0.3f
-XW5 GP VSS cparasitic c=0.3f
-XW6 GN VSS cparasitic c=0.3f
 .ends sense_amp
 
 * inverter for RD and trim lines: minimum NMOS, PMOS 1.5x for about equal edges

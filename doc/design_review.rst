@@ -36,16 +36,16 @@ Plan review, first round
        inversion (16u/0.18u), residual measured at four common modes.
      - offset bench: ``offset.residual_mv`` (counts 0, 1, 8, 15; row residual_offset, 40 samples at ss_hot) and
        ``offset.reach_ratio`` (row trim_reach, every corner).
-     - Residual 0.45 to 0.92 mV at the five corners (working run, nominal devices); 40 samples: see
-       residual_offset in the README. Reach ratio 0.94 at ss_hot, 0.49 to 0.74 elsewhere: NOT met, pending
-       (doc/design_notes.md, attempt 3).
+     - Residual 0.20 to 1.14 mV at the five corners (working run, nominal devices). In 40 samples at ss_hot
+       the residual still exceeds 3 mV in some samples: NOT met after three attempts, pending with its figures
+       (README for the CI run; doc/design_notes.md). Reach ratio 0.55 to 0.76: NOT met, pending.
    * - 2
      - Trim step, smallest unit and SA energy cannot all hold.
      - high
      - Unit a minimum switch (about 0.35 fF switched); LSB budget 1.0 mV at ss_hot (finding 14).
      - offset bench: ``offset.range_mv`` (goal trim_cover_sigmas), ``offset.lsb_mv``; energy bench splits the SA.
-     - LSB 0.78 mV at ss_hot, 0.69 to 1.09 mV over the corners; least reach from mid code 21.8 mV at sf_cold
-       (working run). SA energy 108 to 220 fJ a decision (offset bench), 173 fJ at tt against 60 fJ: NOT met,
+     - LSB 0.80 mV at ss_hot, 0.70 to 1.08 mV over the corners; least reach from mid code 22.1 mV at sf_cold
+       (working run). SA energy 109 to 223 fJ a decision (offset bench), 174 fJ at tt against 60 fJ: NOT met,
        pending (budget_sa_energy).
    * - 3
      - Logic outputs change while word lines are open.
@@ -109,7 +109,7 @@ Plan review, first round
      - medium
      - Matched off gate on INP beside the always-on gate.
      - offset bench on the whole sense_amp leaf.
-     - Systematic offset -0.45 to -0.92 mV over the corners (``offset.pretrim_mv``, working run), in every
+     - Systematic offset -0.61 to -1.33 mV over the corners (``offset.pretrim_mv``, working run), in every
        residual.
 
 Plan review, second round
@@ -130,13 +130,14 @@ Plan review, second round
      - high
      - Unit a switch whose off state nearly vanishes; reach sized at sf_cold.
      - offset bench: ``offset.range_mv`` at every corner (goal trim_cover_sigmas).
-     - Least reach 21.8 mV at sf_cold (working run); the goal's figure is in the README (CI run).
+     - Least reach 22.1 mV at sf_cold (working run), 3.63 pre-trim sigma (6.07 mV in 40 samples at ss_hot)
+       against 4: NOT met, pending; the CI run's figure is in the README.
    * - 14
      - Two trim budgets contradicted each other (LSB at ss_hot against reach at sf_cold).
      - medium
      - LSB <= 1.0 mV at ss_hot; residual budget one LSB + change over common mode + reach change x offset.
      - offset bench: ``offset.lsb_mv``; ``offset.residual_mv`` in 40 samples at ss_hot.
-     - LSB 0.78 mV at ss_hot (working run): met. Residual: README (CI run).
+     - LSB 0.80 mV at ss_hot (working run): met. Residual: README (CI run).
    * - 15
      - A drawn block's analog configuration could not run its bench.
      - high
@@ -159,8 +160,11 @@ Plan review, second round
        (+10 K).
      - offset bench ``offset.recal_residual_mv`` (row trim_recal); column bench with a cal request and a
        periodic search.
-     - Recalibration bound 0.52 to 0.95 mV at the five corners (working run); 40 samples: README (CI run).
-       The sf_cold run is listed in pending (mismatch_crossings).
+     - Recalibration bound 0.23 to 1.20 mV at the five corners (working run); 40 samples at ss_hot: above
+       3 mV in some samples, NOT met, pending (README for the CI run). Column bench: a cal request during a
+       compute's reference writes and one periodic search, computes checked after each (CAL_EVERY = 5);
+       rtl-test covers cal between and during operations, a held cal, cal during a search, reset mid-search.
+       The 40-sample sf_cold run: doc/crossings.md.
 
 Trim cases
 ----------
@@ -183,7 +187,8 @@ Trim cases
        (finding 17).
      - offset bench ``offset.drift_residual_mv`` (rows trim_drift, every corner, and trim_drift_mismatch,
        40 samples at ss_hot).
-     - trim_drift 0.95 to 1.80 mV at the five corners (working run): met. trim_drift_mismatch: README (CI run).
+     - trim_drift 0.80 to 1.80 mV at the five corners (working run): met. trim_drift_mismatch: 0.92 to 7.36 mV in
+       40 samples, NOT met, pending (README for the CI run).
    * - T2
      - The trim budget does not close: residual from the change over common mode, a search error of up to one
        LSB, a reach short of four sigma.
@@ -212,8 +217,8 @@ Sense amplifier's second topology
      - None in the circuit: the bench keeps the budget's 0.45 VDD swing (the column's own is smaller). The tail
        switch was made wide (20 mV); the pair wide (W/L 89) for the least VGS.
      - offset bench at sf_cold (reach ratio, count-15 residual); crossing runs at ss 1.0 V -20 C.
-     - S at 15 to 17 mV at count 16 at ss_hot and sf_cold (scratch transient); reach ratio 0.49 at sf_cold:
-       NOT met, pending (trim_reach). Residual at count 15 0.14 mV (sf_cold, nominal).
+     - S at 15 to 17 mV at count 16 at ss_hot and sf_cold (scratch transient); reach ratio 0.55 at sf_cold:
+       NOT met, pending (trim_reach). Crossing at ss 1.0 V -20 C: doc/crossings.md.
    * - R2
      - The tail current follows the common mode (drain voltage 0.42 V at count 0, 0.12 V at count 16), so
        ID/gm moves.
@@ -224,10 +229,13 @@ Sense amplifier's second topology
    * - R3
      - Charge sharing on S at SAE kicks the floating bitlines (about 0.45 V step on S, 50 mV on the bitlines).
      - medium
-     - Trickle device keeps S near its working level in reset; the offset bench's inputs float on 86 fF.
-     - offset bench with floating inputs; inputs held by their sources compared (scratch run).
-     - Held and floating inputs gave the same reach ratio at tt (0.64 against 0.65); the residual with floating
-       inputs is in every figure above.
+     - Trickle device keeps S near its working level in reset; input gates widened to 3u/6u so the kick
+       settles; the offset bench's inputs float on 86 fF.
+     - offset bench with floating inputs; inputs held by their sources compared (scratch run); one input gate
+       made 20 % wider (scratch run).
+     - Held and floating inputs gave the same reach ratio at tt (0.64 against 0.65). A 20 % wider input gate
+       moved the residual by 3.8 mV at count 15 with 1u/2u gates: the kick's settling through the gate is one
+       cause of the residual that remains (residual_offset, pending).
    * - R4
      - VB is kicked through the tail's drain-gate capacitance at SAE, by an amount that depends on the count.
      - medium
@@ -245,21 +253,21 @@ Sense amplifier's second topology
      - medium
      - The switch is the unit, so its channel is the capacitor while it conducts.
      - offset bench at the corners; crossing run at ss 1.0 V -20 C.
-     - Five corners: residual at most 0.92 mV (working run). Crossing run pending (crossings).
+     - Five corners: residual at most 1.14 mV (working run). Crossing at ss 1.0 V -20 C: doc/crossings.md.
    * - R7
      - Bias from a PMOS against a rail: 3.5x spread and +16 % current for +5 % supply.
      - medium
      - Constant-gm bias with start-up.
      - offset bench drift figures (+5 % supply); bias bench (start-up, row bias_start).
-     - Supply drift 0.67 to 1.05 mV (``offset.drift_vdd_mv``, five corners, working run), from 3.8 mV with the
+     - Supply drift 0.33 to 1.30 mV (``offset.drift_vdd_mv``, five corners, working run), from 3.8 mV with the
        PMOS bias (attempt 2). bias_start: 0 mV at the five corners (working run).
    * - R8
      - Decision time at ss_hot against 1.5 ns when the node capacitance grows.
      - medium
      - Tail 43 bias units; nodes kept small.
      - offset bench ``t_decide_ps``, ``t_decide_count15_ps``; cycle bench.
-     - 1.57 ns at count 0 and 1.92 ns at count 15, ss_hot (working run): NOT met against the 1.5 ns target;
-       cycle row: README.
+     - 1.59 ns at count 0 and 1.62 ns at count 15, ss_hot (working run): NOT met against the 1.5 ns target.
+       Cycle 4.33 to 6.99 ns at 1.0 V (working run): row met.
    * - R9
      - Start-up and VB settling: the first search after reset could run on an unsettled tail.
      - medium

@@ -2,8 +2,9 @@
 
 Draws each cell with gdstk on the IHP SG13G2 layers into build/layout/<cell>.gds (top cell <cell>):
     python3 layout/draw.py [--out build/layout] [CELL ...]
-Cells: precharge, and the unchanging parts of sense_amp (sa_inv, sa_nand2, sa_insel, sa_outlatch).
-Sizes are in um on the kit's 5 nm grid; rule names are the kit's (DRC deck and its rule tables).
+Cells: precharge, sense_amp, and parts of sense_amp drawn alone (sa_inv, sa_nand2, sa_insel, sa_outlatch).
+The sense amplifier's sizes are read from cells/sense_amp.sp. Sizes are in um on the kit's 5 nm grid; rule
+names are the kit's (DRC deck and its rule tables).
 """
 import argparse
 import os
@@ -547,10 +548,11 @@ def tgate(d, x0, a, b, gn, gp, wn=1.0, wp=1.0, l=0.13, nn=1, np_=2):
     return pins, width
 
 
-def route(d, nets, y0):
+def route(d, nets, y0, tracks=None):
     """Joins the pins of each net: a Metal2 stub up from each pin to a Metal3 track of the net above y0.
     nets: {net: [(x, y, 'm1' or 'm2')]}; a Metal1 pin gets its Via1 here. Tracks are shared by nets whose
-    spans do not overlap (left-edge order). Returns {net: Metal3 box}."""
+    spans do not overlap (left-edge order), or given: tracks = {net: index}, refused where two nets on one
+    track overlap. Returns {net: Metal3 box}."""
     xs = sorted(x for pins in nets.values() for x, _, _ in pins)
     for u, v in zip(xs, xs[1:]):
         if v - u < STUB + 0.21:
@@ -561,12 +563,20 @@ def route(d, nets, y0):
     for net in order:
         pins = nets[net]
         lo, hi = min(x for x, _, _ in pins), max(x for x, _, _ in pins)
-        k = next((i for i, e in enumerate(ends) if e + 0.5 < lo), None)
-        if k is None:
-            k = len(ends)
-            ends.append(hi)
-        else:
+        if tracks is not None:
+            k = tracks[net]
+            while len(ends) <= k:
+                ends.append(-1e9)
+            if ends[k] + 0.5 >= lo:
+                raise ValueError(f"{net} overlaps another net on track {k}")
             ends[k] = hi
+        else:
+            k = next((i for i, e in enumerate(ends) if e + 0.5 < lo), None)
+            if k is None:
+                k = len(ends)
+                ends.append(hi)
+            else:
+                ends[k] = hi
         ty = snap(y0 + k * TRACK_PITCH)
         for x, y, layer in pins:
             if layer == "m1":
@@ -665,7 +675,8 @@ def insel_body(d):
         "RD": [p(tg["TR"]["GP"]), p(tg["TB"]["GN"]), p(ipins["A"])],
         "RDB": [p(tg["TR"]["GN"]), p(tg["TB"]["GP"]), p(ipins["Y"])],
     }
-    tracks = route(d, nets, TRACK_Y0)
+    # GP and GN on the lowest track, RD and RDB two tracks up: GP and GN see the same neighbours
+    tracks = route(d, nets, TRACK_Y0, tracks={"GP": 0, "GN": 0, "RD": 2, "RDB": 3})
     ports = {"INP": tg["TP"]["A"][2], "INR": tg["TR"]["A"][2], "INB": tg["TB"]["A"][2],
              "GP": tracks["GP"], "GN": tracks["GN"], "RD": tracks["RD"], "VDD": vdd, "VSS": vss}
     return ports, x
@@ -771,6 +782,9 @@ def tie_rail(d, x0, x1, y, kind="p"):
 
 
 SAE_X = 0.35            # the SAE trunk, up the left side
+TRIM_SHIELD = 0.16      # VDD line under each trim row (M1.a)
+SHIELD_GAP = 0.5        # its space to the X bar above and the Y bars below: little coupling to XP and XN
+TRACK_APART = 1.2       # the pair's XP and XN tracks, and its GP and GN tracks: little coupling between them
 
 
 def shift(box, dx, dy):
@@ -1141,8 +1155,10 @@ class SenseAmp:
         # a VSS shield on Metal3 between the tail's SAE bar and the gate tracks, out to the left strap
         y_sh = snap(y0 + 0.21 + 0.1)
         self.shields.append((y_sh, self.pair_shield_x1))
-        y_gn = snap(y_sh + 0.1 + 0.31 + 0.1)    # GN track, GP above it
-        y_gp = snap(y_gn + PITCH)
+        # GN and GP tracks 1.2 um apart (little coupling between them); every gate's stub runs down to the
+        # lower track, so that GP and GN carry the same Metal2
+        y_gn = snap(y_sh + 0.1 + 0.31 + 0.1)
+        y_gp = snap(y_gn + TRACK_APART)
         yp = snap(y_gp + 1.0)                   # channel bottom: gate pads at yp - 0.44 .. yp - 0.18
         diffs, gates = ["S", "S"], ["S"]
         for u in units:
@@ -1173,7 +1189,7 @@ class SenseAmp:
             pad, = gate_pads(d, gl[1], gr[2], yp, [xd], up=False)
             yt = y_gp if u == "A" else y_gn
             cut(d, 1, xd, y_pad)
-            vline(d, "Metal2", xd, y_pad, yt)
+            vline(d, "Metal2", xd, y_pad, y_gn)
             cut(d, 2, xd, yt)
             drains.append((net, xd, md))
         # dummies: poly bar from the dummy finger over the outer junction, contact under its S strap
@@ -1188,15 +1204,16 @@ class SenseAmp:
         hline(d, "Metal3", y_gn, xb[0], xb[-1])
         self.gp_track, self.gn_track = (xa[0], xa[-1], y_gp), (xb[0], xb[-1], y_gn)
         # drains up to the XP and XN tracks
+        # XP and XN tracks 1.2 um apart, every drain's stub up to the upper one
         yv = snap(yp + w + 0.3)
         y_xp = snap(yv + 0.5)
-        y_xn = snap(y_xp + PITCH)
+        y_xn = snap(y_xp + TRACK_APART)
         for net, xd, md in drains:
             strap(d, xd, md[3] - 0.01, yv)
             m1pad(d, xd, yv)
             cut(d, 1, xd, yv)
             yt = y_xp if net == "XP" else y_xn
-            vline(d, "Metal2", xd, yv, yt)
+            vline(d, "Metal2", xd, yv, y_xn)
             cut(d, 2, xd, yt)
         hline(d, "Metal3", y_xp, xa[0], xa[-1])
         hline(d, "Metal3", y_xn, xb[0], xb[-1])
@@ -1217,9 +1234,12 @@ class SenseAmp:
     ]
 
     def band_trim(self, y0):
-        """y0: the lowest free height (above the pair's XN track). Returns the top of the band."""
+        """y0: the lowest free height (above the pair's XN track). Returns the top of the band. Under each
+        row's X bar runs a VDD line on Metal1 across the cell, so that no X bar lies beside a Y bar or the
+        pair's tracks of the other side."""
         d = self.d
-        ya = snap(y0 + 0.21 + 0.925 + 0.2)
+        ysh = snap(y0 + 0.21)
+        ya = snap(ysh + TRIM_SHIELD + SHIELD_GAP + 0.825)
         self.trim_rows = []
         nw_y0 = None
         for xnet, groups in self.TRIM_ROWS:
@@ -1227,10 +1247,11 @@ class SenseAmp:
             width = nf * TRIM_PITCH + 2 * (ACT_MIN_CNT + PAD_GATE) - TRIM_PITCH + TRIM_L
             x0 = snap(self.xc - width / 2)
             r = trim_row(d, x0, ya, groups, xnet)
+            self.rails["VDD"].append(d.rect("Metal1", 0, ysh, self.w, ysh + TRIM_SHIELD))
             if nw_y0 is None:
-                nw_y0 = snap(r["y0"] - NW_ENC)
+                nw_y0 = snap(ysh - 0.3)
             # NWell ties at both ends, out to the side straps on Metal1
-            for tx in (snap(x0 - 1.6), snap(r["x1"] + 1.0)):
+            for tx in (snap(x0 - 1.6), snap(r["x1"] + 1.0)):          # the tie left of the H pad
                 t = d.tap(tx, r["y0"], tx + 0.6, r["y1"], "n")
                 if tx < self.xc:
                     self.rails["VDD"].append(d.rect("Metal1", 0, t[1], t[2], t[3]))
@@ -1240,28 +1261,30 @@ class SenseAmp:
             xt = self.x_trunk[xnet]
             d.stack(xt, snap((r["xbar"][1] + r["xbar"][3]) / 2), 1, 4)
             self.mark(xnet, xt, snap((r["xbar"][1] + r["xbar"][3]) / 2), "m4")
-            # gates: Metal2 up to one Metal3 track a net above the Y bars (a supply gate beside its tie)
-            y_tr = snap(r["ytop"] + 0.3)
+            # gates: Metal2 to one Metal3 track a net, over the row from just above its X bar's stack (a
+            # supply gate beside its tie)
+            levels = [snap(ya + dy) for dy in (0.05, 0.95, 1.37, 1.79, 2.21, 2.63)]   # 0.45 from the pads
             top = r["ytop"]
             for gnet, cx, cy, pad in r["pads"]:
                 if gnet == "VDD":                  # the half unit's gate, on the tie at the left end
-                    tx = self.trim_tie_x(x0)
+                    tx = snap(x0 - 1.6)
                     d.rect("Metal1", tx + 0.1, pad[1], pad[2], pad[3])
                     d.rect("Metal1", tx + 0.1, r["y0"], tx + 0.5, pad[3])
                     continue
+                y_tr = levels.pop(0)
                 cut(d, 1, cx, cy)
                 vline(d, "Metal2", cx, cy, y_tr)
                 cut(d, 2, cx, y_tr)
                 self.tracks.append((gnet, cx, y_tr))
-                top = y_tr + 0.1
-                y_tr = snap(y_tr + PITCH)
+                top_tr = y_tr + 0.1
             self.trim_rows.append(r)
-            ya = snap(top + 0.21 + 0.925 + 0.2 + 0.075)
+            # the next row: a VDD line SHIELD_GAP above this row's Y bars, its X bar as far above that line,
+            # its X bar's stack clear of these tracks
+            ysh = snap(r["ytop"] + SHIELD_GAP)
+            ya = snap(max(ysh + TRIM_SHIELD + SHIELD_GAP + 0.825, top_tr + 0.21 + 0.925))
+            top = max(r["ytop"], top_tr)
         self.nw_trim = nw_y0
         return snap(top)
-
-    def trim_tie_x(self, x0):
-        return snap(x0 - 1.6)
 
     # ---- band G: the latch, mirrored about the axis. From the bottom: reset PMOS XR1 and XR3 | XR3 and XR2
     # (gates SAE), a VDD rail, the latch PMOS XM5 | XM6, the latch NMOS XM3 | XM4. OP and ON are Metal2
@@ -1378,7 +1401,6 @@ class SenseAmp:
         for x in (x_op, x_on):
             vline(d, "Metal2", x, ymid, y_top)
         self.op_on_top = y_top
-        self.nw_latch_y1 = self.nw_latch_top
         return y_top
 
     # ---- band H: logic row of the trim inverters (bits 5, 4, 3 left, 2, 1, 0 right) and the output latch
@@ -1487,10 +1509,10 @@ class SenseAmp:
                     if side:
                         lo, hi = sorted((x, b[0] if x < 0 else b[2]))
                         d.rect("Metal1", lo - 0.15, b[1], hi + 0.15, b[3])
+                        m1pad(d, x, yc)
                         cut(d, 1, x, yc)
-        self.ports["VSS"] = ("Metal2", (xl - 0.15 if False else self.strap_x["VSS"][0] - 0.15, 0,
-                                        self.strap_x["VSS"][0] + 0.15, y_top))
-        self.ports["VDD"] = ("Metal2", (self.strap_x["VDD"][0] - 0.15, 0, self.strap_x["VDD"][0] + 0.15, y_top))
+        self.ports["VSS"] = ("Metal2", (self.strap_x["VSS"][0] - 0.15, 0, self.strap_x["VSS"][0] + 0.15, y_top))
+        self.ports["VDD"] = ("Metal2", (self.strap_x["VDD"][1] - 0.15, 0, self.strap_x["VDD"][1] + 0.15, y_top))
 
     def build(self):
         self.sz = read_sizes()

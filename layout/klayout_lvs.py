@@ -12,6 +12,7 @@ compares the rest with the schematic (--layout_netlist).
 """
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 
@@ -201,7 +202,11 @@ def run(cell, gds, schematic, run_dir, python):
     os.makedirs(run_dir, exist_ok=True)
     for name in os.listdir(run_dir):
         if name.startswith(cell + ".") or name.startswith(cell + "_"):
-            os.remove(os.path.join(run_dir, name))
+            path = os.path.join(run_dir, name)
+            if os.path.isdir(path):
+                shutil.rmtree(path)
+            else:
+                os.remove(path)
     ref = os.path.join(run_dir, f"{cell}.cdl")
     with open(ref, "w") as f:
         f.write(net)

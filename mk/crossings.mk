@@ -9,6 +9,8 @@
 #   sa-noise        the sense amplifier's input-referred noise, an estimate from .noise (benches/sa_noise.sp)
 #   cell-stability  read, write and disturb margins of the bitcell alone under mismatch, 40 samples at fs_cold
 #                   and sf_cold (benches/cell_stability.sp)
+#   mismatch-crossings  the offset bench under mismatch, 40 samples at sf_cold (sf 1.0 V -20 C)
+#   mismatch-crossings-partial  its section from the samples finished so far (a run still going or stopped)
 #   crossings-test  the tests of benches/crossings.py
 
 PYTHON   ?= python3
@@ -21,8 +23,11 @@ CROSS_CFG := signoff/macsum.toml
 # the project's configuration with the benches these runs add (outside signoff/, so CI does not run it)
 CROSS_EXTRA := benches/crossings.toml
 CELL_CORNERS := fs_cold sf_cold
+MISMATCH_CORNER := sf_cold
+MISMATCH_SAMPLES := 40
 
-.PHONY: crossings crossings-ss-cold crossings-ff-hot mim-check sa-noise cell-stability crossings-test
+.PHONY: crossings crossings-ss-cold crossings-ff-hot mim-check sa-noise cell-stability mismatch-crossings \
+  mismatch-crossings-partial crossings-test
 
 # one crossing: signoff sim at a corner, its supply and temperature moved with --at; the exit status is kept
 crossings-ss-cold:
@@ -68,6 +73,19 @@ cell-stability:
 	  > $(CROSS)/cells.log 2>&1; echo $$? > $(CROSS)/cells.rc
 	$(PYTHON) benches/crossings.py cells $(CROSS)/cells $(CELL_CORNERS) --rc $(CROSS)/cells.rc --doc $(CROSS_DOC) \
 	  --command "make cell-stability"
+
+# the offset bench's mismatch rows at the cold skewed corner: each sample's residual, recalibration and drift
+mismatch-crossings:
+	@mkdir -p $(CROSS) && rm -f $(CROSS)/mismatch.rc
+	-$(SIGNOFF) sim $(CROSS_CFG) offset --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) -j $(CROSS_JOBS) \
+	  --out $(CROSS)/mismatch > $(CROSS)/mismatch.log 2>&1; echo $$? > $(CROSS)/mismatch.rc
+	$(PYTHON) benches/crossings.py mismatch $(CROSS)/mismatch $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) \
+	  --rc $(CROSS)/mismatch.rc --log $(CROSS)/mismatch.log --doc $(CROSS_DOC) --command "make mismatch-crossings"
+
+mismatch-crossings-partial:
+	$(PYTHON) benches/crossings.py mismatch $(CROSS)/mismatch $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) \
+	  --partial --rc $(CROSS)/mismatch.rc --log $(CROSS)/mismatch.log --doc $(CROSS_DOC) \
+	  --command "make mismatch-crossings"
 
 crossings-test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_crossings.py

@@ -141,3 +141,128 @@ def test_main_records_signoff_status_and_judges_the_figures(tmp_path):
     rc = crossings.main(["cells", str(root), "sf_cold", "--rc", str(tmp_path / "rc"), "--doc", str(doc),
                          "--command", "make cell-stability"])
     assert rc == 0 and "signoff sim exit status: 1 " in doc.read_text()
+
+
+def test_offset_sample_figures_and_drift():
+    figs = crossings.parse_offset_sample((CASES / "crossings_offset_ok.log").read_text())
+    assert figs == {"pretrim_mv": -4.25, "code": 29.0, "residual_mv": 0.45, "recal_residual_mv": 1.25,
+                    "reach_ratio": 0.81, "slow_decisions": 0.0, "residual_count0_mv": 0.1,
+                    "residual_count1_mv": -0.2, "residual_count8_mv": 0.3, "residual_count15_mv": -0.45,
+                    "drift_residual_mv": 2.5}
+
+
+def test_offset_sample_without_drift_gives_none():
+    figs = crossings.parse_offset_sample((CASES / "crossings_offset_nodrift.log").read_text())
+    assert figs["drift_residual_mv"] is None and figs["recal_residual_mv"] == 0.5
+
+
+@pytest.mark.parametrize("name", ["crossings_offset_both.log", "crossings_offset_failed.log",
+                                  "crossings_log_garbled.log"])
+def test_offset_sample_garbled_or_failed_fails(name):
+    with pytest.raises(crossings.RecordError):
+        crossings.parse_offset_sample((CASES / name).read_text())
+
+
+def test_sample_number_only_of_its_corner():
+    assert crossings.sample_number("sf_cold_sample_12", "sf_cold") == 12
+    assert crossings.sample_number("sf_cold", "sf_cold") is None
+    assert crossings.sample_number("fs_cold_sample_3", "sf_cold") is None
+
+
+def test_over_counts_strictly_above():
+    assert crossings.over([3.0, 3.5, 1.0, 6.0], 3.0) == 2
+
+
+def make_offsets(tmp_path, corner, samples, finished=None):
+    """A signoff output folder of offset runs: samples is a list of (pretrim, residual, recal, drift) or None
+    for a failed run; drift None prints drift_measured = 0. Samples past `finished` have an empty log, as
+    signoff leaves it while the bench runs."""
+    for k, sample in enumerate(samples, start=1):
+        folder = tmp_path / "spec" / "offset" / f"{corner}_sample_{k}"
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "crossings_run_sf_mismatch.sp", folder / "header.spice")
+        (folder / "command.log.cmd").write_text("python3 benches/offset.py\n")
+        if finished is not None and k > finished:
+            (folder / "command.log").write_text("")
+            continue
+        if sample is None:
+            shutil.copy(CASES / "crossings_offset_failed.log", folder / "command.log")
+            continue
+        pre, res, recal, drift = sample
+        text = (f"pretrim_mv = {pre}\ncode = 30\nresidual_mv = {res}\nrecal_residual_mv = {recal}\n"
+                f"reach_ratio = 0.9\nslow_decisions = 2\nresidual_count0_mv = 0.1\nresidual_count1_mv = -0.2\n"
+                f"residual_count8_mv = 0.3\nresidual_count15_mv = -{res}\n")
+        text += "drift_measured = 0\n" if drift is None else f"drift_residual_mv = {drift}\n"
+        (folder / "command.log").write_text(text)
+    return tmp_path
+
+
+def test_mismatch_section_worsts_counts_and_sigma(tmp_path):
+    # residual worst 3.5 (2), one over 3 mV; recal worst 4.0 (1), two over (4.0 and 3.2); drift worst 2.0 (3),
+    # none over; pretrim -2, 0, 2, 4: mean 1, sigma 2.582, largest |.| 4 (4)
+    samples = [(-2.0, 0.5, 4.0, 1.0), (0.0, 3.5, 1.0, 0.5), (2.0, 0.25, 3.2, 2.0), (4.0, 1.0, 0.1, 0.2)]
+    lines, failures = crossings.section_mismatch(make_offsets(tmp_path, "sf_cold", samples), "sf_cold", 4,
+                                                 "make x", "today", running=False)
+    text = "\n".join(lines)
+    assert not failures
+    assert "| residual_mv | 3.500 (2) | 1 | 4 | MISSED |" in text
+    assert "| recal_residual_mv | 4.000 (1) | 2 | 4 | MISSED |" in text
+    assert "| drift_residual_mv | 2.000 (3) | 0 | 4 | met |" in text
+    assert "sigma 2.582 mV, mean +1.000 mV, largest |pretrim_mv| 4.000 mV (sample 4), over 4 samples" in text
+    assert "Header: sf_mismatch 1 V -20 C; 4 samples." in text
+
+
+def test_mismatch_section_in_reversed_order_picks_the_same_worsts(tmp_path):
+    samples = [(4.0, 1.0, 0.1, 0.2), (2.0, 0.25, 3.2, 2.0), (0.0, 3.5, 1.0, 0.5), (-2.0, 0.5, 4.0, 1.0)]
+    lines, _ = crossings.section_mismatch(make_offsets(tmp_path, "sf_cold", samples), "sf_cold", 4, "make x",
+                                          "today", running=False)
+    text = "\n".join(lines)
+    assert "| residual_mv | 3.500 (3) | 1 |" in text and "| recal_residual_mv | 4.000 (4) | 2 |" in text
+    assert "largest |pretrim_mv| 4.000 mV (sample 1)" in text
+
+
+def test_mismatch_section_records_failed_and_undrifted_samples(tmp_path):
+    samples = [(1.0, 0.5, 0.5, None), None, (2.0, 0.5, 0.5, 1.0)]
+    lines, failures = crossings.section_mismatch(make_offsets(tmp_path, "sf_cold", samples), "sf_cold", 3,
+                                                 "make x", "today", running=False)
+    text = "\n".join(lines)
+    assert any(f.startswith("sample 2: no value") and "no rising crossing" in f for f in failures)
+    assert any("not measured in sample 1" in f for f in failures)
+    assert "| 1 | +1.000 | 30 | 0.500 | +0.10 / -0.20 / +0.30 / -0.50 | 0.500 | not measured | 0.900 | 2 |" in text
+    assert "| drift_residual_mv | 1.000 (3) | 0 | 1 | met |" in text
+
+
+def test_mismatch_section_while_running_is_partial(tmp_path):
+    samples = [(1.0, 0.5, 0.5, 1.0), (2.0, 0.5, 0.5, 1.0), (3.0, 0.5, 0.5, 1.0), (4.0, 0.5, 0.5, 1.0)]
+    root = make_offsets(tmp_path, "sf_cold", samples, finished=2)
+    lines, failures = crossings.section_mismatch(root, "sf_cold", 40, "make x", "today", running=True)
+    text = "\n".join(lines)
+    assert "PARTIAL: 2 of 40 samples finished" in text and failures == ["partial: 2 of 40 samples"]
+    # the same folder after the run ended: the samples without a log failed
+    _, failures = crossings.section_mismatch(root, "sf_cold", 4, "make x", "today", running=False)
+    assert any(f.startswith("sample 3:") for f in failures) and any(f.startswith("sample 4:") for f in failures)
+
+
+def test_mismatch_section_fails_on_another_corner_or_too_few_samples(tmp_path):
+    root = make_offsets(tmp_path, "sf_cold", [(1.0, 0.5, 0.5, 1.0), (2.0, 0.5, 0.5, 1.0)])
+    _, failures = crossings.section_mismatch(root, "sf_cold", 40, "make x", "today", running=False)
+    assert "2 samples ran, not 40" in failures
+    # runs named ss_hot whose header is sf 1 V -20 C
+    root = make_offsets(tmp_path / "hot", "ss_hot", [(1.0, 0.5, 0.5, 1.0), (2.0, 0.5, 0.5, 1.0)])
+    _, failures = crossings.section_mismatch(root, "ss_hot", 2, "make x", "today", running=False)
+    assert any("header says sf_mismatch 1 V -20 C" in f for f in failures)
+
+
+def test_main_mismatch_partial_exits_1_and_says_so(tmp_path):
+    root = make_offsets(tmp_path / "m", "sf_cold", [(1.0, 0.5, 0.5, 1.0), (2.0, 0.5, 0.5, 1.0)], finished=1)
+    doc = tmp_path / "crossings.md"
+    rc = crossings.main(["mismatch", str(root), "sf_cold", "--samples", "40", "--rc", str(tmp_path / "none"),
+                         "--doc", str(doc), "--command", "make mismatch-crossings"])
+    text = doc.read_text()
+    assert rc == 1 and "PARTIAL: 1 of 40" in text and "the run had not ended" in text
+
+
+def test_record_takes_the_generators_title():
+    doc = crossings.replace_section("# Crossings: old\n\nold head\n\n<!-- section: mim -->\n## MIM\n", "noise",
+                                    "## Noise\n\nbody")
+    assert doc.startswith(crossings.TITLE) and "old head" not in doc and "## MIM" in doc

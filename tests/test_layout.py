@@ -1,10 +1,15 @@
 """Tests of the drawing script (layout/draw.py) and of the kit LVS wrapper (layout/klayout_lvs.py).
 Drawing: each cell has one top cell with every port labelled on metal; a MOS row has the gates, contacts and
 junctions that its arguments ask for (a factor of 2 in width or a lost finger shows), narrow devices get
-contact pads, bad rows are refused. LVS wrapper: the netlist that the kit's deck reads is written from a
-cell with known lines (tests/cases/layout_klvs_cell.sp), a MOS with three nets fails, the parts of the
-sense amplifier come out of cells/sense_amp.sp with their subcircuits, and the deck's verdict is read from
-logs that match, mismatch or say nothing, or from reports that are missing."""
+contact pads, bad rows are refused. The sense amplifier has as many trim, pair and tail fingers as
+cells/sense_amp.sp asks for and its resistor body at the netlist's size; a trim row puts each group's gate
+pad where the group allows and refuses groups that would meet on a Y junction; the resistor is drawn as the
+kit's PCell draws it; sizes are read from a netlist in its written forms, and an unreadable length fails.
+LVS wrapper: the netlist that the kit's deck reads is written from a cell with known lines
+(tests/cases/layout_klvs_cell.sp), a MOS with three nets fails, a poly resistor becomes an R element, the
+parts of the sense amplifier come out of cells/sense_amp.sp with their subcircuits, shorted dummies are
+dropped from an extracted netlist (and only they), and the deck's verdict is read from logs that match,
+mismatch or say nothing, or from reports that are missing."""
 import os
 import shutil
 import subprocess
@@ -26,6 +31,7 @@ PORTS = {
     "sa_nand2": {"A", "B", "Y", "VDD", "VSS"},
     "sa_insel": {"INP", "INR", "INB", "RD", "GP", "GN", "VDD", "VSS"},
     "sa_outlatch": {"OP", "ON", "DEC", "VDD", "VSS"},
+    "sense_amp": {"INP", "INR", "INB", "RD", "SAE", "T5", "T4", "T3", "T2", "T1", "T0", "DEC", "VDD", "VSS"},
 }
 METAL_TEXT = {(8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25)}
 
@@ -218,3 +224,111 @@ def test_missing_layout_fails(tmp_path):
                         "--gds", str(tmp_path / "none.gds"), "--run-dir", str(tmp_path / "run")],
                        cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 1 and "FAIL" in r.stderr
+
+
+# ---- sense_amp and its parts
+def gate_dims(cell):
+    """Sorted (length, width) of every gate (Activ under GatPoly) of a cell."""
+    act = shapes(cell, draw.LAYER["Activ"])
+    poly = shapes(cell, draw.LAYER["GatPoly"])
+    return sorted((round(b[1][0] - b[0][0], 3), round(b[1][1] - b[0][1], 3))
+                  for b in (g.bounding_box() for g in gdstk.boolean(act, poly, "and")))
+
+
+def test_sense_amp_gates_follow_the_netlist():
+    cell = draw.sense_amp()
+    dims = gate_dims(cell)
+    with open(os.path.join(ROOT, "cells", "sense_amp.sp")) as f:
+        text = f.read()
+    import re
+    trim = sum(int(m) for m in re.findall(r"^XS[0-5H][PN] .* ng=(\d+)", text, re.M))
+    assert trim == 128
+    assert dims.count((0.13, 0.15)) == trim                 # one trim finger each, none lost or doubled
+    assert dims.count((0.18, 1.0)) == 32 + 2                # the pair's fingers and its two dummies
+    assert dims.count((0.5, 2.0)) == 16                     # the tail current source
+    # the bias resistor: one straight PolyRes body of the netlist's size
+    body, = boxes(cell, draw.LAYER["PolyRes"])
+    assert (body[2] - body[0], body[3] - body[1]) == pytest.approx((24.0, 0.5))
+
+
+def test_trim_row_groups_and_pads():
+    d = draw.Drawing("t")
+    r = draw.trim_row(d, 0, 0, [("G0", "Y0", 1), ("G2", "Y2", 4), ("G1", "Y1", 2), ("G9", "Y9", 1)], "X")
+    assert gate_dims(d.cell).count((0.13, 0.15)) == 8
+    pads = {net: (x, y) for net, x, y, _ in r["pads"]}
+    assert set(pads) == {"G0", "G2", "G1", "G9"}
+    assert pads["G1"][1] < 0 < pads["G2"][1]               # the inner two-finger group below, the rest above
+    assert pads["G0"][0] < 0 < r["x1"] < pads["G9"][0]      # the end singles beyond the row's ends
+    assert r["xbar"][3] < pads["G1"][1]                     # the X bar under everything
+
+
+def test_trim_row_refuses_groups_that_meet_on_y():
+    with pytest.raises(ValueError):
+        draw.trim_row(draw.Drawing("t"), 0, 0, [("A", "YA", 2), ("B", "YB", 2)], "X")
+
+
+def test_rhigh_as_the_kit_draws_it():
+    d = draw.Drawing("t")
+    left, right = d.rhigh(0, 0, 0.5, 24.0)
+    body, = boxes(d.cell, draw.LAYER["PolyRes"])
+    assert body == pytest.approx((0, 0, 24.0, 0.5))
+    assert len(boxes(d.cell, draw.LAYER["Cont"])) == 2
+    for lay in ("nSD", "pSD", "EXTBlock", "SalBlock"):
+        assert shapes(d.cell, draw.LAYER[lay]), lay
+    assert left[2] < 0 and right[0] > 24.0                  # pads on the heads, beyond the body
+    with pytest.raises(ValueError):
+        draw.Drawing("t").rhigh(0, 0, 0.4, 24.0)
+
+
+def test_tgate_fingers():
+    d = draw.Drawing("t")
+    draw.tgate(d, 0, "A", "B", "GN", "GP", nn=3, np_=6)
+    assert gate_dims(d.cell) == [(0.13, 1.0)] * 9
+    with pytest.raises(ValueError):
+        draw.tgate(draw.Drawing("t"), 0, "A", "B", "GN", "GP", nn=1, np_=3)
+
+
+def test_gate_pads_are_apart():
+    d = draw.Drawing("t")
+    pads = draw.gate_pads(d, 0, 3.0, 1.0, [0.5, 1.5, 2.5])
+    assert len(pads) == 3 and len(boxes(d.cell, draw.LAYER["Metal1"])) == 3
+    assert all(b[0] - a[2] >= 0.18 for a, b in zip(pads, pads[1:]))
+
+
+def test_read_sizes_known():
+    sz = draw.read_sizes(os.path.join(CASES, "layout_sizes.sp"))
+    assert sz["XN1"] == {"w": 3.0, "l": 0.13, "ng": 3}
+    assert sz["XP1"] == {"w": 6.0, "l": 0.13, "ng": 6}
+    assert sz["XR1"]["w"] == pytest.approx(0.5) and sz["XR1"]["l"] == pytest.approx(24.0)
+    assert "XW1" not in sz
+    assert draw.finger(sz, "XP1") == (1.0, 0.13, 6)
+
+
+def test_read_sizes_garbled_fails():
+    with pytest.raises(ValueError):
+        draw.read_sizes(os.path.join(CASES, "layout_sizes_garbled.sp"))
+
+
+def test_drop_dummies():
+    with open(os.path.join(CASES, "layout_klvs_dummies.cir")) as f:
+        text, n = klayout_lvs.drop_dummies(f.read())
+    assert n == 2
+    lines = text.splitlines()
+    assert [ln.split()[0] for ln in lines if ln.startswith("M")] == ["M$2", "M$3"]
+    assert sum(ln.startswith("+") for ln in lines) == 2     # their continuation lines went with them
+
+
+def test_drop_dummies_short_line_fails():
+    with open(os.path.join(CASES, "layout_klvs_short_line.cir")) as f:
+        text = f.read()
+    with pytest.raises(klayout_lvs.LvsError):
+        klayout_lvs.drop_dummies(text)
+
+
+def test_kit_netlist_resistor():
+    with open(os.path.join(CASES, "layout_klvs_res.sp")) as f:
+        text = f.read()
+    net = klayout_lvs.kit_netlist(text).splitlines()
+    assert net[1] == "RR1 A B VSS rhigh w=0.5e-6 l=24e-6"
+    with pytest.raises(klayout_lvs.LvsError):
+        klayout_lvs.kit_netlist(text.replace("A B VSS rhigh", "A B rhigh"))

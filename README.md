@@ -99,6 +99,17 @@ make test   # everything CI runs (.ci/run calls it): Python packages, every gene
 
 Other targets are listed at the top of the Makefile.
 
+## Calibration: what the host does
+
+The logic searches the sense amplifier's trim code after every reset of ctrl, when you raise `cal`, and by
+itself every 2^CAL_EVERY cycles (parameter of macsum_ctrl, default 13). A search waits for the operation in
+flight, keeps the old code until it ends, raises `busy` meanwhile, and takes 12 cycles. Raise `cal` after a
+clock stop, after a reset of your system that did not reset ctrl, and after a change of the supply, before the
+next compute or read that counts. CAL_EVERY = 13 comes from 1 MHz as the slowest clock and 1 K/ms as the
+fastest change of the die's temperature: 8207 cycles at 1 MHz are 8.2 ms, in which the die moves at most 8.2 K,
+inside the 10 K that the recalibration row (trim_recal) bounds. Below 1 MHz, or faster than 1 K/ms, raise `cal`
+yourself at least every 10 ms divided by your rate in K/ms. rtl/notes.md has the whole contract.
+
 ## Where things are
 
 - signoff/macsum.toml: the project's configuration (benches, leaf cells, faults, own rows); it includes

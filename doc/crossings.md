@@ -14,21 +14,21 @@ signoff sim exit status: 1 (1 also when a row is missed).
 
 | bench | header | figures |
 |---|---|---|
-| bias | ss 1 V -20 C, cap wcs | i_ramp1_ua = 1.517, i_held_ua = 1.517, vb_held_mv = 381.6, start_error_mv = 0 |
-| offset | | FAILED: no value for pretrim_mv, range_mv, residual_mv, reach_ratio, t_decide_ps, t_decide_count15_ps; last line: offset bench failed: no rising crossing of 0.500 after 8.141 ns |
-| step | ss 1 V -20 C, cap wcs | min_step_mv = 14.45, max_swing_mv = 261.9 |
-| disturb | ss 1 V -20 C, cap wcs | flips = 0, min_high_margin_mv = 457.3 |
-| cycle | ss 1 V -20 C, cap wcs | t_cycle_ns = 7.439, t_eval_ns = 3.719, t_pre_ns = 0.9409 |
+| bias | ss 1 V -20 C, cap wcs | i_ramp1_ua = 1.69, i_held_ua = 1.517, vb_held_mv = 381.6, start_error_mv = 0 |
+| offset | ss 1 V -20 C, cap wcs | pretrim_mv = -0.3594, range_mv = 15.59, reach_ratio = 0.8292, residual_mv = 0.3594, t_decide_ps = 2030, t_decide_count15_ps = 3085 |
+| step | ss 1 V -20 C, cap wcs | min_step_mv = 12.48, max_swing_mv = 231.1 |
+| disturb | ss 1 V -20 C, cap wcs | flips = 0, min_high_margin_mv = 457.7 |
+| cycle | ss 1 V -20 C, cap wcs | t_cycle_ns = 7.581, t_eval_ns = 3.79, t_pre_ns = 0.96 |
 
 Rows as signoff judged them at this crossing:
 
-- row trim_range, not measured: 1 of 1 runs gave no value: at ss_hot temp=-20.0, the command of bench offset exited with 1: offset bench failed: no rising crossing of 0.500 after 8.141 ns; see build/crossings/ss_cold/spec/offset/ss_hot_temp_-20.0/command.log
-- row step, met on the schematic: 14.4528 mV (at least 10) at ss_hot temp=-20.0
+- row trim_range, met on the schematic: 15.5938 mV (at least 0) at ss_hot temp=-20.0
+- row step, met on the schematic: 12.4795 mV (at least 10) at ss_hot temp=-20.0
 - row disturb, met on the schematic: 0 (at most 0) at ss_hot temp=-20.0
-- row cycle, met on the schematic: 7.43898 ns (at most 10) at ss_hot temp=-20.0 vdd=1.0
-- row trim_drift, not measured: 1 of 1 runs gave no value: at ss_hot temp=-20.0, the command of bench offset exited with 1: offset bench failed: no rising crossing of 0.500 after 8.141 ns; see build/crossings/ss_cold/spec/offset/ss_hot_temp_-20.0/command.log
+- row cycle, met on the schematic: 7.5808 ns (at most 10) at ss_hot temp=-20.0 vdd=1.0
+- row trim_drift, met on the schematic: 0.8594 mV (at most 3) at ss_hot temp=-20.0
 - row bias_start, met on the schematic: 0 mV (at most 1) at ss_hot temp=-20.0
-- row trim_reach, not measured: 1 of 1 runs gave no value: at ss_hot temp=-20.0, the command of bench offset exited with 1: offset bench failed: no rising crossing of 0.500 after 8.141 ns; see build/crossings/ss_cold/spec/offset/ss_hot_temp_-20.0/command.log
+- row trim_reach, missed on the schematic: 0.8292 (at least 0.85) at ss_hot temp=-20.0
 - Not a sign-off. Schematic of sense_amp, sg13g2_buf_2, sg13g2_tiehi, sg13g2_tielo, sg13g2_buf_1 and 5 more; runs in build/crossings/ss_cold/spec
 
 ### ff_hot: ff 1 V 85 C
@@ -38,25 +38,21 @@ signoff sim exit status: 1 (1 also when a row is missed).
 | bench | header | figures |
 |---|---|---|
 | bias | ff 1 V 85 C, cap bcs | i_ramp1_ua = 5.624, i_held_ua = 13.47, vb_held_mv = 273.8, start_error_mv = 0 |
-| offset | ff 1 V 85 C, cap bcs | pretrim_mv = -1.453, range_mv = 35.41, reach_ratio = 0.7794, residual_mv = 0.2344, t_decide_ps = 880.5, t_decide_count15_ps = 846.8 |
-| step | ff 1 V 85 C, cap bcs | min_step_mv = 16.13, max_swing_mv = 284.2 |
+| offset | ff 1 V 85 C, cap bcs | pretrim_mv = -1.953, range_mv = 35.53, reach_ratio = 0.7583, residual_mv = 0.5469, t_decide_ps = 893.5, t_decide_count15_ps = 817 |
+| step | ff 1 V 85 C, cap bcs | min_step_mv = 13.93, max_swing_mv = 246.4 |
 | disturb | ff 1 V 85 C, cap bcs | flips = 0, min_high_margin_mv = 555.2 |
-| cycle | ff 1 V 85 C, cap bcs | t_cycle_ns = 4.087, t_eval_ns = 2.044, t_pre_ns = 0.5456 |
+| cycle | ff 1 V 85 C, cap bcs | t_cycle_ns = 4.135, t_eval_ns = 2.067, t_pre_ns = 0.5554 |
 
 Rows as signoff judged them at this crossing:
 
-- row trim_range, met on the schematic: 35.4063 mV (at least 0) at ff_cold temp=85.0 vdd=1.0
-- row step, met on the schematic: 16.129 mV (at least 10) at ff_cold temp=85.0 vdd=1.0
+- row trim_range, met on the schematic: 35.5313 mV (at least 0) at ff_cold temp=85.0 vdd=1.0
+- row step, met on the schematic: 13.9344 mV (at least 10) at ff_cold temp=85.0 vdd=1.0
 - row disturb, met on the schematic: 0 (at most 0) at ff_cold temp=85.0 vdd=1.0
-- row cycle, met on the schematic: 4.08734 ns (at most 10) at ff_cold temp=85.0 vdd=1.0
-- row trim_drift, met on the schematic: 0.2969 mV (at most 3) at ff_cold temp=85.0 vdd=1.0
+- row cycle, met on the schematic: 4.13476 ns (at most 10) at ff_cold temp=85.0 vdd=1.0
+- row trim_drift, met on the schematic: 0.7969 mV (at most 3) at ff_cold temp=85.0 vdd=1.0
 - row bias_start, met on the schematic: 0 mV (at most 1) at ff_cold temp=85.0 vdd=1.0
-- row trim_reach, missed on the schematic: 0.7794 (at least 0.85) at ff_cold temp=85.0 vdd=1.0
+- row trim_reach, missed on the schematic: 0.7583 (at least 0.85) at ff_cold temp=85.0 vdd=1.0
 - Not a sign-off. Schematic of sense_amp, sg13g2_buf_2, sg13g2_tiehi, sg13g2_tielo, sg13g2_buf_1 and 5 more; runs in build/crossings/ff_hot/spec
-
-Failures:
-
-- ss_cold offset: no value for pretrim_mv, range_mv, residual_mv, reach_ratio, t_decide_ps, t_decide_count15_ps; last line: offset bench failed: no rising crossing of 0.500 after 8.141 ns
 
 <!-- section: mim -->
 ## MIM capacitor against the kit's documentation
@@ -82,20 +78,20 @@ signoff sim exit status: 0 (1 also when a row is missed).
 
 | where | header | t_int (ps) | pair current (uA) | noise 1 Hz..BW (mV rms) | 1 kHz..BW (mV rms) | against budget |
 |---|---|---|---|---|---|---|
-| ff_cold_cnt_0.0 | ff 1.32 V -20 C | 216 | 70.4 | 0.580 | 0.579 | OVER |
-| ff_cold_cnt_0.0_temp_85.0_vdd_1.0 | ff 1 V 85 C | 192 | 91.0 | 0.847 | 0.847 | OVER |
-| ff_cold_cnt_16.0 | ff 1.32 V -20 C | 321 | 59.5 | 0.524 | 0.524 | OVER |
-| ff_cold_cnt_16.0_temp_85.0_vdd_1.0 | ff 1 V 85 C | 289 | 78.1 | 0.954 | 0.954 | OVER |
-| fs_cold_cnt_0.0 | fs 1.32 V -20 C | 283 | 52.7 | 0.497 | 0.496 | within |
-| fs_cold_cnt_16.0 | fs 1.32 V -20 C | 443 | 43.5 | 0.536 | 0.536 | OVER |
-| sf_cold_cnt_0.0 | sf 1 V -20 C | 496 | 38.0 | 0.395 | 0.395 | within |
-| sf_cold_cnt_16.0 | sf 1 V -20 C | 1090 | 28.5 | 0.604 | 0.604 | OVER |
-| ss_hot_cnt_0.0 | ss 1 V 85 C | 396 | 50.7 | 0.609 | 0.609 | OVER |
-| ss_hot_cnt_0.0_temp_-20.0 | ss 1 V -20 C | 629 | 29.3 | 0.384 | 0.383 | within |
-| ss_hot_cnt_16.0 | ss 1 V 85 C | 813 | 40.4 | 1.028 | 1.028 | OVER |
-| ss_hot_cnt_16.0_temp_-20.0 | ss 1 V -20 C | 2587 | 21.1 | 0.964 | 0.964 | OVER |
-| tt_cnt_0.0 | tt 1.2 V 27 C | 287 | 61.0 | 0.552 | 0.551 | OVER |
-| tt_cnt_16.0 | tt 1.2 V 27 C | 448 | 50.2 | 0.609 | 0.608 | OVER |
+| ff_cold_cnt_0.0 | ff 1.32 V -20 C | 219 | 70.3 | 0.520 | 0.520 | OVER |
+| ff_cold_cnt_0.0_temp_85.0_vdd_1.0 | ff 1 V 85 C | 195 | 91.0 | 0.726 | 0.726 | OVER |
+| ff_cold_cnt_16.0 | ff 1.32 V -20 C | 315 | 59.4 | 0.453 | 0.453 | within |
+| ff_cold_cnt_16.0_temp_85.0_vdd_1.0 | ff 1 V 85 C | 273 | 78.1 | 0.728 | 0.728 | OVER |
+| fs_cold_cnt_0.0 | fs 1.32 V -20 C | 285 | 52.7 | 0.432 | 0.431 | within |
+| fs_cold_cnt_16.0 | fs 1.32 V -20 C | 431 | 43.5 | 0.405 | 0.404 | within |
+| sf_cold_cnt_0.0 | sf 1 V -20 C | 498 | 38.0 | 0.337 | 0.336 | within |
+| sf_cold_cnt_16.0 | sf 1 V -20 C | 922 | 28.5 | 0.409 | 0.408 | within |
+| ss_hot_cnt_0.0 | ss 1 V 85 C | 398 | 50.7 | 0.458 | 0.457 | within |
+| ss_hot_cnt_0.0_temp_-20.0 | ss 1 V -20 C | 631 | 29.3 | 0.297 | 0.296 | within |
+| ss_hot_cnt_16.0 | ss 1 V 85 C | 679 | 40.4 | 0.721 | 0.720 | OVER |
+| ss_hot_cnt_16.0_temp_-20.0 | ss 1 V -20 C | 1746 | 21.1 | 0.720 | 0.719 | OVER |
+| tt_cnt_0.0 | tt 1.2 V 27 C | 289 | 61.0 | 0.473 | 0.473 | within |
+| tt_cnt_16.0 | tt 1.2 V 27 C | 433 | 50.2 | 0.473 | 0.472 | within |
 
 <!-- section: cells -->
 ## Bitcell stability under mismatch

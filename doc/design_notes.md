@@ -128,21 +128,31 @@ not kept); the benches in benches/ are the runs that count.
 ## Residual offset over common mode (sense_amp, attempt 3 of 3)
 - Built (cells/sense_amp.sp): constant-gm bias (K = 8, rhigh 0.5u x 24u, about 1 uA) with start-up; tail
   current source 32u/0.5u (43 bias units, 31 to 61 uA over the corners) under a 4u SAE switch; trickle 0.4u;
-  pair 16u/0.18u (2.9 um2); trim unit a minimum PMOS switch to a floating diffusion.
+  pair 16u/0.18u (2.9 um2); trim unit a minimum PMOS switch to a floating diffusion; input gates 3u/6u (from
+  1u/2u, after the runs below).
 - Tried on the way (scratch runs of the offset bench, ss_hot, sf_cold, tt): pair 8u/0.35u, 12u/0.25u,
   10u/0.15u, 16u/0.13u and 16u/0.18u; tail 24u to 96u; latch NMOS 2u/1u. The pair's shape set the reach
   ratio at ss_hot (0.68 for 10u/0.15u, 0.86 for 12u/0.25u, 0.94 for 16u/0.18u); 16u/0.13u decided fastest at
   count 0 (1.47 ns) but slowest at count 15 (2.29 ns). The inputs held by their sources instead of floating gave
   the same reach ratio at tt (0.64 against 0.65), so kickback is not its cause.
-- Seen (`signoff sim signoff/macsum.toml offset --samples 0`, five corners, schematic): residual 0.45 to
-  0.92 mV; LSB 0.69 to 1.09 mV (0.78 mV at ss_hot); reach from mid code 21.8 mV (sf_cold) to 34.0 mV; drift
-  0.95 to 1.80 mV; recalibration bound 0.52 to 0.95 mV. The reach ratio is 0.94 at ss_hot but 0.49 (sf_cold),
-  0.66 (tt), 0.68 (fs_cold) and 0.74 (ff_cold) against 0.85: NOT met.
+- Seen (`signoff sim signoff/macsum.toml offset --samples 0`, five corners, schematic, final netlist): residual
+  0.20 to 1.14 mV; LSB 0.70 to 1.08 mV (0.80 mV at ss_hot); reach from mid code 22.1 mV (sf_cold) to 33.7 mV;
+  drift 0.80 to 1.80 mV; recalibration bound 0.23 to 1.20 mV. The reach ratio is 0.55 (sf_cold) to 0.76
+  (ff_cold), 0.64 at ss_hot, against 0.85: NOT met. (With 1u/2u input gates it was 0.94 at ss_hot, 0.49 at
+  sf_cold.)
 - Cause of the reach ratio that remains: at count 0 the pair's gate sits at VDD, so its drain reaches the
   saturation edge (VDD - Vth) at about the latch NMOS's trip point, and in the last part of integration its gain
   falls; an imbalance of the nodes is then referred to the input through a smaller gain, so the trim reaches
   further at count 0 than at count 16. At sf_cold and ss 1.0 V -20 C the count-16 common mode (0.55 V, the
   bench's 0.45 VDD swing) leaves the tail source 50 to 90 mV, under its saturation voltage, so the current
   falls there as well (finding R1).
-- Left: the row trim_reach stands in signoff/pending with these figures. The residual the row guards is measured
-  directly at counts 0, 1, 8 and 15 in 40 samples (residual_offset).
+- Seen in 40 samples at ss_hot (`signoff sim signoff/macsum.toml offset --corner ss_hot --samples 40`,
+  schematic): pre-trim sigma 6.07 mV; residual 0.64 to 6.52 mV, 12 samples above 3 mV (first cut: 21); code kept
+  after -10 K and +5 % supply 0.64 to 6.92 mV (10 above 3 mV). Faults put one at a time into nominal devices
+  (doc/sense_amp.md) show what moves the residual with common mode: one latch NMOS's threshold, the input gates'
+  resistance against the pair's kick at SAE, and the trim's reach near mid code falling with common mode.
+- Left: residual_offset, trim_reach, trim_drift_mismatch, trim_recal and the goal trim_cover_sigmas (3.63
+  against 4) stand in signoff/pending with these figures after the third attempt. What the next design would
+  change: a calibration at a common mode inside the operating range (the column would need matched rows to fire
+  in both columns), or a first stage whose gain does not fall at the top common mode (input level shift or a
+  PMOS pair beside the NMOS one), and input gates that isolate the bitlines at SAE.

@@ -52,7 +52,37 @@ that leaves 1.0 to 1.32 V: the moves that recalibration bounds).
 
 ## Figures
 
-FIGURES
+Five corners, nominal devices (`signoff sim signoff/macsum.toml offset --samples 0`, working run of the
+final netlist, schematic):
+
+| corner | pretrim mV | reach from mid mV | LSB mV | reach ratio | code | residual mV | t_decide ps (count 0 / 15) | energy fJ | drift mV | recal mV |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1.2 V 27 C | -1.14 | 31.2 | 1.00 | 0.71 | 32 | 1.14 | 1107 / 1042 | 174 | 1.55 | 1.20 |
+| ss_hot 1.0 V 85 C | -0.77 | 25.2 | 0.80 | 0.64 | 32 | 0.77 | 1589 / 1622 | 116 | 1.30 | 0.89 |
+| ff_cold 1.32 V -20 C | -1.33 | 33.7 | 1.08 | 0.76 | 33 | 0.20 | 854 / 794 | 223 | 0.80 | 0.23 |
+| sf_cold 1.0 V -20 C | -0.61 | 22.1 | 0.70 | 0.55 | 32 | 0.61 | 1555 / 1810 | 109 | 1.23 | 0.67 |
+| fs_cold 1.32 V -20 C | -1.08 | 30.0 | 0.96 | 0.71 | 32 | 1.08 | 1085 / 1028 | 207 | 1.80 | 1.14 |
+
+Against the targets: LSB <= 1.0 mV at ss_hot: met (0.80 mV). Reach at count 16 within 15 % of count 0: NOT met
+(0.55 to 0.76). Decision within 1.5 ns at ss_hot: NOT met (1.59 ns at count 0, 1.62 ns at count 15). Energy
+<= 60 fJ at tt: NOT met (174 fJ). Drift and the recalibration bound with nominal devices: met (at most 1.80 mV).
+
+Mismatch at ss_hot, 40 samples (`signoff sim signoff/macsum.toml offset --corner ss_hot --samples 40`,
+working run of the final netlist, schematic): pre-trim sigma 6.07 mV; residual after the SAR 0.64 to 6.52 mV,
+12 samples above 3 mV; the code kept after -10 K and +5 % supply leaves 0.64 to 6.92 mV (10 above 3 mV); the
+code kept at the other temperature and supply ends 0.92 to 7.36 mV (28 above). The first cut gave a sigma of
+4.54 mV and a residual of 0.42 to 5.67 mV with 21 samples above 3 mV. The CI run's figures are in the README.
+
+What moves the residual with common mode, for a given mismatch (offset bench at ss_hot, nominal devices with one
+fault put in, before the input gates were widened): 10 mV on one latch NMOS's gate shifts the untrimmed offset
+by 6.2 mV and moves the residual by 2.1 mV at count 8 and 1.6 mV at count 15; 10 mV on one latch PMOS, by at
+most 0.3 mV; one input gate's NMOS 20 % wider, by 3.8 mV at count 15 (the pair's kick at SAE settles through
+the gate, whose resistance at 0.55 V is many times that at VDD); 10 mV on one input device, trimmed out at
+count 0, comes back as 3.0 mV at count 15 (the trim's reach near mid code falls with common mode). Widening the
+input gates from 1u/2u to 3u/6u let the latch decide at count 15 at ss 1.0 V -20 C (2.2 ns, scratch transient);
+a latch NMOS of 3u/1u made decisions 2.7 ns long and did not lower the residual.
+
+Input noise: an estimate from .noise is in doc/crossings.md (`make sa-noise`).
 
 ## History
 
