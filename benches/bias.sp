@@ -8,6 +8,8 @@ VC vc 0 {vdd}
 XA va va va 0 0 va 0 va 0 va 0 deca va 0 sense_amp
 XB vb vb vb 0 0 vb 0 vb 0 vb 0 decb vb 0 sense_amp
 XC vc vc vc 0 0 vc 0 vc 0 vc 0 decc vc 0 sense_amp
+* output latches set, so that no copy starts with its latch at mid-rail
+.ic v(deca)=0 v(decb)=0 v(decc)=0
 .control
 tran 20n 11u
 meas tran ia find i(va) at=11u
@@ -25,5 +27,7 @@ let vb_held_mv = vbc * 1e3
 let vb_ramp1_mv = vba * 1e3
 let vb_ramp10_mv = vbb * 1e3
 let start_error_mv = max(abs(vba - vbc), abs(vbb - vbc)) * 1e3
-print i_ramp1_ua i_ramp10_ua i_held_ua vb_held_mv vb_ramp1_mv vb_ramp10_mv start_error_mv
+* lowest bias node of the three: a dead bias (VB near 0 in every copy) fails here
+let vb_least_mv = min(min(vba, vbb), vbc) * 1e3
+print i_ramp1_ua i_ramp10_ua i_held_ua vb_held_mv vb_ramp1_mv vb_ramp10_mv start_error_mv vb_least_mv
 .endc

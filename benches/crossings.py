@@ -148,6 +148,87 @@ def over(values, limit):
     return sum(1 for v in values if v > limit)
 
 
+def count_step(vdd):
+    """The offset bench's input step per count (V): min(30 mV, 0.45 VDD / 16)."""
+    return min(0.030, 0.45 * vdd / 16)
+
+
+def pwl_levels(text):
+    """The values of a PWL list '[ t v t v ... ]', in order."""
+    numbers = [float(x) for x in re.findall(NUMBER, text)]
+    if len(numbers) < 2 or len(numbers) % 2:
+        raise RecordError(f"garbled PWL list: {text[:80]!r}")
+    return numbers[1::2]
+
+
+def offset_stop(text):
+    """Where the offset bench's ngspice session stopped, from its log (offset_ngspice.log): the supply,
+    temperature and trim code in force at the last transient, its inputs (count of the higher input, vd =
+    INP - INN), its length, how many decisions went before, and DEC, OP and ON as last printed after it (None
+    where it printed none). A log with no transient raises."""
+    state = {"vdd": None, "temp": None, "bits": {}, "vp": None, "vn": None, "sae_pulses": 0}
+    last = None
+    trans = longs = 0
+    printed = {}
+    for line in text.splitlines():
+        m = re.match(r"ngspice \d+ -> (.*)$", line)
+        if not m:
+            m = re.match(rf"(dd|dop|don) = ({NUMBER})$", line.strip())
+            if m and last is not None:
+                printed[m.group(1)] = float(m.group(2))
+            continue
+        cmd = m.group(1).strip()
+        if (m := re.fullmatch(rf"alter vdd dc = ({NUMBER})", cmd)):
+            state["vdd"] = float(m.group(1))
+        elif (m := re.fullmatch(rf"option temp = ({NUMBER})", cmd)):
+            state["temp"] = float(m.group(1))
+        elif (m := re.fullmatch(rf"alter vt(\d) dc = ({NUMBER})", cmd)):
+            state["bits"][int(m.group(1))] = float(m.group(2)) > 0
+        elif (m := re.fullmatch(r"alter @v(p|n)\[pwl\] = (\[.*\])", cmd)):
+            state["v" + m.group(1)] = pwl_levels(m.group(2))
+        elif (m := re.fullmatch(r"alter @vsae\[pwl\] = (\[.*\])", cmd)):
+            levels = pwl_levels(m.group(1))
+            state["sae_pulses"] = sum(1 for a, b in zip(levels, levels[1:]) if b > a)
+        elif (m := re.fullmatch(rf"tran \S+ ({NUMBER})", cmd)):
+            trans += 1
+            if last is not None and last["t_end"] > 0 and float(m.group(1)) > last["t_end"] \
+                    and last["vp"] == state["vp"]:
+                longs += 1
+            last = dict(state, bits=dict(state["bits"]), t_end=float(m.group(1)), before=trans - 1)
+            printed = {}
+    if last is None:
+        raise RecordError("no transient in the offset bench's log")
+    if last["vdd"] is None or last["vp"] is None or last["vn"] is None or len(last["bits"]) != 6:
+        raise RecordError("the offset bench's log sets no supply, inputs or trim code before its last transient")
+    vdd = last["vdd"]
+    decisions = []
+    # one decision a SAE pulse: the inputs' levels in the order they move
+    vps, vns = last["vp"][2::2] or last["vp"][-1:], last["vn"][2::2] or last["vn"][-1:]
+    for vp, vn in zip(vps, vns):
+        decisions.append({"count": round((vdd - max(vp, vn)) / count_step(vdd)), "cm": max(vp, vn),
+                          "vd_mv": (vp - vn) * 1e3})
+    code = sum(1 << k for k, on in last["bits"].items() if on)
+    return {"vdd": vdd, "temp": last["temp"], "code": code, "t_end_ns": last["t_end"] * 1e9,
+            "decisions": decisions, "before": last["before"], "long_looks": longs,
+            "dec": printed.get("dd"), "op": printed.get("dop"), "on": printed.get("don")}
+
+
+def describe_stop(stop, temp):
+    """One sentence of where the offset bench stopped; temp is the run's own temperature, in force where the
+    bench set none."""
+    ins = "; ".join(f"count {d['count']} (higher input {d['cm']:.4f} V), vd = {d['vd_mv']:+.3f} mV"
+                    for d in stop["decisions"])
+    temp = temp if stop["temp"] is None else stop["temp"]
+    text = (f"transient {stop['before'] + 1} of the session ({stop['t_end_ns']:g} ns; {stop['long_looks']} "
+            f"before it were a decision's long look) at {stop['vdd']:g} V, {temp:g} C, code {stop['code']}: "
+            f"{ins}")
+    if stop["op"] is not None and stop["on"] is not None and stop["dec"] is not None:
+        text += f"; at its end DEC = {stop['dec']:.3f} V, OP = {stop['op']:.3f} V, ON = {stop['on']:.3f} V"
+    else:
+        text += "; its end printed no DEC, OP, ON (a waveform run)"
+    return text
+
+
 def mim_documented_ff(side_um, cap, temp):
     """Capacitance (fF) of a square cap_cmim from the documented area and perimeter values at a cap corner."""
     if cap not in MIM_AREA_FF_UM2:
@@ -243,6 +324,7 @@ def section_crossings(root, names, command, date):
         rc = rc_path.read_text().strip() if rc_path.is_file() else "missing"
         lines.append(f"signoff sim exit status: {rc} (1 also when a row is missed).\n")
         lines.append("| bench | header | figures |\n|---|---|---|")
+        stops = []
         for bench, names_ in BENCH_FIGURES.items():
             try:
                 found = runs(out, bench)
@@ -254,14 +336,26 @@ def section_crossings(root, names, command, date):
                         figs = parse_figures(log, names_)
                         text = ", ".join(f"{k} = {fmt(v)}" for k, v in figs.items())
                     except RecordError as error:
-                        tail = [l for l in log.splitlines() if l.strip()][-1:] or ["(empty log)"]
-                        raise RecordError(f"{error}; last line: {tail[0][:160]}") from None
+                        tail = ([l.strip() for l in log.splitlines() if re.search(r"error", l, re.I)][:1]
+                                or [l for l in log.splitlines() if l.strip()][-1:] or ["(empty log)"])
+                        session = Path(folder) / "offset_ngspice.log"
+                        if bench == "offset" and session.is_file():
+                            try:
+                                stops.append(f"- {name}: {tail[0][:160]}; "
+                                             + describe_stop(offset_stop(session.read_text(errors="replace")),
+                                                             header[2]))
+                            except RecordError as why:
+                                stops.append(f"- {name}: where it stopped could not be read: {why}")
+                        raise RecordError(f"{error}; first error or last line: {tail[0][:160]}") from None
                     lines.append(f"| {bench} | {header[0]} {header[1]:g} V {header[2]:g} C, cap {header[3]} | "
                                  f"{text} |")
             except RecordError as error:
                 failures.append(f"{name} {bench}: {error}")
                 lines.append(f"| {bench} | | FAILED: {error} |")
         lines.append("")
+        if stops:
+            lines += ["Where the offset bench stopped, from its ngspice session (offset_ngspice.log):\n"] + stops
+            lines.append("")
         log_path = Path(root) / f"{name}.log"
         if log_path.is_file():
             rows = [l for l in log_path.read_text().splitlines() if l.startswith(("row ", "Not a sign-off"))]
@@ -303,7 +397,7 @@ def section_mim(root, command, date):
     return lines + [""], failures
 
 
-def section_noise(root, command, date):
+def section_noise(root, command, date, log_path=None):
     failures = []
     lines = ["## Sense amplifier input-referred noise (an estimate)\n",
              f"Command: `{command}`, run {date}. ngspice has no periodic noise analysis: this is an estimate "
@@ -312,7 +406,8 @@ def section_noise(root, command, date):
              "transient levels through large inductors), the noise between the integration nodes referred to INP "
              "(the bench's source, 1 kOhm onto 86 fF, whose noise is included) through the pair's gain, integrated "
              "from 1 Hz (and from 1 kHz) to 1 / (2 t_int). The specification's budget table: "
-             f"{NOISE_BUDGET_MV:g} mV rms. Schematic.\n",
+             f"{NOISE_BUDGET_MV:g} mV rms. Which netlists ran (schematic or extracted) is signoff's own line "
+             "below the table.\n",
              "| where | header | t_int (ps) | pair current (uA) | noise 1 Hz..BW (mV rms) | 1 kHz..BW (mV rms) "
              "| against budget |", "|---|---|---|---|---|---|---|"]
     try:
@@ -330,7 +425,7 @@ def section_noise(root, command, date):
         except RecordError as error:
             failures.append(f"noise {where}: {error}")
             lines.append(f"| {where} | | | | FAILED: {error} | | |")
-    return lines + [""], failures
+    return lines + [""] + signoff_rows(log_path, "As signoff ran them:"), failures
 
 
 def section_cells(root, command, date, corners):
@@ -389,13 +484,14 @@ def finished_run(folder):
     return path.is_file() and path.stat().st_size > 0
 
 
-def signoff_rows(log_path):
-    """signoff's judged rows and its closing line from its terminal output, as list items."""
+def signoff_rows(log_path, title="Rows as signoff judged them:"):
+    """signoff's judged rows and its closing lines (which netlists ran) from its terminal output, as list
+    items under a title."""
     path = Path(log_path) if log_path else None
     if path is None or not path.is_file():
         return []
     rows = [l for l in path.read_text(errors="replace").splitlines() if l.startswith(("row ", "Not a sign-off"))]
-    return ["Rows as signoff judged them:\n"] + [f"- {r}" for r in rows] + [""] if rows else []
+    return [f"{title}\n"] + [f"- {r}" for r in rows] + [""] if rows else []
 
 
 def section_mismatch(root, corner, expected, command, date, running, log_path=None):
@@ -513,7 +609,8 @@ def main(argv=None):
     parser.add_argument("--command", required=True, help="the make command, for the record")
     parser.add_argument("--rc", help="file holding signoff sim's exit status (mim, noise, cells, mismatch)")
     parser.add_argument("--samples", type=int, default=40, help="mismatch: the samples asked for")
-    parser.add_argument("--log", help="mismatch: signoff sim's terminal output, for its judged rows")
+    parser.add_argument("--log", help="noise, mismatch: signoff sim's terminal output, for its judged rows and "
+                        "which netlists ran")
     parser.add_argument("--partial", action="store_true",
                         help="mismatch: signoff sim was stopped or is still running; record what finished")
     args = parser.parse_args(argv)
@@ -524,7 +621,7 @@ def main(argv=None):
         elif args.what == "mim":
             lines, failures = section_mim(args.runs, args.command, date)
         elif args.what == "noise":
-            lines, failures = section_noise(args.runs, args.command, date)
+            lines, failures = section_noise(args.runs, args.command, date, args.log)
         elif args.what == "cells":
             lines, failures = section_cells(args.runs, args.command, date, args.names)
         else:

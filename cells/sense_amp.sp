@@ -1,6 +1,6 @@
 * sense_amp: latch sense amplifier with current-source tail and switched trim
 * Hand-written. IHP SG13G2, sg13_lv_nmos / sg13_lv_pmos, rhigh.
-* Junction areas: given where a device has them; elsewhere the kit's own formula for the finger count.
+* Junction areas: the kit's own formula for the finger count (end diffusion 0.34 um, shared 0.38 um).
 *
 * INP  compute bitline BLB_C; INR reference bitline BLB_R; INB bitline BL_C
 * RD   0: INN = INR (compute, calibrate); 1: INN = INB (read)
@@ -14,47 +14,47 @@
 * SAE must settle through them at count 15, 1.0 V; 1u/2u left 4 mV of mismatch there and no decision at ss -20 C
 XRDI RDB RD VDD VSS sa_inv
 * INP, always on
-XTPN INP VDD GP VSS sg13_lv_nmos w=3u l=0.13u ng=3
-XTPP INP VSS GP VDD sg13_lv_pmos w=6u l=0.13u ng=6
+XTPN INP VDD GP VSS sg13_lv_nmos w=3u l=0.13u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
+XTPP INP VSS GP VDD sg13_lv_pmos w=6u l=0.13u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
 * matched off gate on GP, far side at VDD
-XTDN VDD VSS GP VSS sg13_lv_nmos w=3u l=0.13u ng=3
-XTDP VDD VDD GP VDD sg13_lv_pmos w=6u l=0.13u ng=6
+XTDN VDD VSS GP VSS sg13_lv_nmos w=3u l=0.13u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
+XTDP VDD VDD GP VDD sg13_lv_pmos w=6u l=0.13u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
 * INR when RD = 0
-XTRN INR RDB GN VSS sg13_lv_nmos w=3u l=0.13u ng=3
-XTRP INR RD GN VDD sg13_lv_pmos w=6u l=0.13u ng=6
+XTRN INR RDB GN VSS sg13_lv_nmos w=3u l=0.13u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
+XTRP INR RD GN VDD sg13_lv_pmos w=6u l=0.13u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
 * INB when RD = 1
-XTBN INB RD GN VSS sg13_lv_nmos w=3u l=0.13u ng=3
-XTBP INB RDB GN VDD sg13_lv_pmos w=6u l=0.13u ng=6
+XTBN INB RD GN VSS sg13_lv_nmos w=3u l=0.13u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u
+XTBP INB RDB GN VDD sg13_lv_pmos w=6u l=0.13u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
 
 * ---- bias: constant-gm cell, I = n UT ln(8) / R
 * about 0.7 uA at sf_cold, 1.0 uA at ss_hot and tt, 1.4 uA at ff 1.0 V 85 C (operating point, schematic)
 * unit device of the tail mirror; L = 0.5u as the tail
-XBA VB VB VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1
+XBA VB VB VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 * eight units (K = 8) over the resistor
-XBB PB VB RS VSS sg13_lv_nmos w=6u l=0.5u ng=8
+XBB PB VB RS VSS sg13_lv_nmos w=6u l=0.5u ng=8 as=1.365p ad=1.14p ps=11.14u pd=9.04u
 * 0.5u x 24u rhigh: sets the current near 1 uA, a tenth of an overhead of a decision's charge
 XRB RS VSS VSS rhigh w=0.5e-6 l=24e-6
 * 1:1 PMOS mirror, long for output resistance (supply move of 5 % moves the current little)
-XPA VB PB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
-XPB PB PB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
+XPA VB PB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPB PB PB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * start-up: ST high while VB is low pulls PB down; weak pull-up (0.1 to 0.5 uA)
-XSU ST VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1
-XSD ST VB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-XSK PB ST VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+XSU ST VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSD ST VB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSK PB ST VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * VB decoupling: 16 um2 of gate, against the tail's drain-gate kick at SAE
-XCB VSS VB VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+XCB VSS VB VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---- first stage
 * input pair 16u/0.18u: 2.9 um2 for about 3.3 mV sigma of the pair; W/L 89 keeps it near weak inversion, so
 * ID/gm and the trim's reach move little from count 0 to 16; L = 0.18u, not 0.13u, for the area
-XM1 XP GP S VSS sg13_lv_nmos w=16u l=0.18u ng=16
-XM2 XN GN S VSS sg13_lv_nmos w=16u l=0.18u ng=16
+XM1 XP GP S VSS sg13_lv_nmos w=16u l=0.18u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
+XM2 XN GN S VSS sg13_lv_nmos w=16u l=0.18u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
 * tail switch on the source: 4u, about 20 mV at 40 uA, so the current source keeps the headroom
-XMS S SAE D0 VSS sg13_lv_nmos w=4u l=0.13u ng=4
+XMS S SAE D0 VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 * tail current source: 43 units, 31 to 61 uA over the corners; W/L 64 for a saturation voltage near 0.1 V
-XM0 D0 VB VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16
+XM0 D0 VB VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 * trickle: about half a unit, keeps S near its working level in reset (smaller step and kickback at SAE)
-XMK S VB VSS VSS sg13_lv_nmos w=0.4u l=0.5u ng=1
+XMK S VB VSS VSS sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * ---- latch
 * cross-coupled NMOS 1.5u/0.5u: long for a low threshold, so they conduct while the pair is saturated
@@ -86,24 +86,24 @@ XI0B C0N C0P VDD VSS sa_inv
 * ---- trim array
 * unit: a minimum PMOS switch (0.15u/0.13u) from the integration node to a floating diffusion Yk. On (gate
 * low), the node sees the inverted channel and Yk; off, only the drain junction and overlap. The switch is the
-* capacitor in series with a switch: about 0.35 fF switched against 0.1 fF left off, for an LSB of 0.8 mV at
-* ss_hot and a reach from mid code of 21 mV at sf_cold (offset bench, schematic).
+* capacitor in series with a switch: about 0.24 fF switched against 0.14 fF left off (single-device runs), for
+* an LSB of 0.8 mV at ss_hot and a reach from mid code of 22 mV at sf_cold (offset bench, schematic).
 * bit k: 2^k fingers a side; side P on when Tk = 1, side N when Tk = 0
-XS5P XP C5P Y5P VDD sg13_lv_pmos w=4.8u l=0.13u ng=32
-XS5N XN C5N Y5N VDD sg13_lv_pmos w=4.8u l=0.13u ng=32
-XS4P XP C4P Y4P VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
-XS4N XN C4N Y4N VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
-XS3P XP C3P Y3P VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
-XS3N XN C3N Y3N VDD sg13_lv_pmos w=1.2u l=0.13u ng=8
-XS2P XP C2P Y2P VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
-XS2N XN C2N Y2N VDD sg13_lv_pmos w=0.6u l=0.13u ng=4
-XS1P XP C1P Y1P VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
-XS1N XN C1N Y1N VDD sg13_lv_pmos w=0.3u l=0.13u ng=2
-XS0P XP C0P Y0P VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XS0N XN C0N Y0N VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XS5P XP C5P Y5P VDD sg13_lv_pmos w=4.8u l=0.13u ng=32 as=0.957p ad=0.912p ps=17.86u pd=16.96u
+XS5N XN C5N Y5N VDD sg13_lv_pmos w=4.8u l=0.13u ng=32 as=0.957p ad=0.912p ps=17.86u pd=16.96u
+XS4P XP C4P Y4P VDD sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
+XS4N XN C4N Y4N VDD sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
+XS3P XP C3P Y3P VDD sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
+XS3N XN C3N Y3N VDD sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
+XS2P XP C2P Y2P VDD sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+XS2N XN C2N Y2N VDD sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+XS1P XP C1P Y1P VDD sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
+XS1N XN C1N Y1N VDD sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
+XS0P XP C0P Y0P VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XS0N XN C0N Y0N VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * half units: P always off, N always on, so code 32 loads both sides alike
-XSHP XP VDD YHP VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XSHN XN VSS YHN VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XSHP XP VDD YHP VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSHN XN VSS YHN VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ---- output latch
 * OP, ON each drive an inverter in the same state at every SAE rise, so their loads do not follow DEC

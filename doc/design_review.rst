@@ -8,7 +8,8 @@ reason for none), the test or run that covers it, and what that run shows now. T
   hand, no simulation;
 - two trim cases raised by a later reading of the plan (T1, T2);
 - a reading of the sense amplifier's second topology against the specification before it was built (R1 to
-  R10), by hand with single-device runs of the kit's models.
+  R10), and a second one of the cell as built (S1 to S7), each by hand with single-device runs of the kit's
+  models.
 
 Every figure is from the schematic unless it says "extracted". "CI" is the clean-clone run of ``.ci/run`` that
 the README's table repeats; "working run" names a ``signoff sim`` command run on this machine while the design
@@ -280,6 +281,75 @@ Sense amplifier's second topology
      - Decision well within half a period at the slow corners.
      - cycle bench; column and decide benches with results that alternate.
      - Column and decide: README (CI run).
+
+Sense amplifier as built
+------------------------
+
+A second fresh reading, of the cell as built (constant-gm bias, trickle, bare-switch trim unit, 3u/6u input
+gates), by hand with single-device runs of the kit's models; no bench was run for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 20 20 28
+
+   * - #
+     - case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result now
+   * - S1
+     - The sense amplifier's input loads each sensed bitline with about 38 fF, twice the first cut's 19 fF: the
+       bitline grows from about 86 fF to 106 fF and the step shrinks by about a fifth.
+     - high
+     - None yet: the precharge's MIM capacitor (48 fF a bitline) could give back the 19 fF, or the word-line
+       pulse grow by 1.23x; both change the drawn precharge and the timing block, left to the energy work.
+     - step bench at the five corners; decide (full deck at the corners, short deck in 40 samples).
+     - Step 11.95 mV (ss_hot) to 18.06 mV (working run): row (10 mV) met, the budget's 15 mV at sf_cold NOT
+       met (13.05 mV), pending (budget_step). Decide: 0 wrong at the five corners, least margin 10.5 mV
+       (working run); 40 samples: README (CI run).
+   * - S2
+     - The tail current varies 20 to 26 % (sigma) from sample to sample through the bias unit's small area
+       (0.375 um2), so the decision time spreads (1.37 to 2.02 ns at ss_hot in 40 samples).
+     - medium
+     - None this round (a 4-unit diode needs four times the bias current or the area); the decision's worst
+       case is covered by the column benches.
+     - decide short deck in 40 samples at ss_hot (CI); cycle bench.
+     - Decide in 40 samples: README (CI run). Cycle 4.33 to 6.99 ns at the five corners (working run).
+   * - S3
+     - The start-up branch's pull-down (0.5u/0.5u) beats its pull-up by little at fs_cold: in about 20 % of
+       mismatch samples there the start-up stays on and sets the bias, which then follows the supply.
+     - medium
+     - Widen the pull-down (2u/0.5u) once the layout allows it; not done in this round.
+     - bias bench with mismatch at fs_cold (not run).
+     - Open, pending (bias_startup_margin).
+   * - S4
+     - The trickle slews the pair's source only 18 to 40 mV/ns, so the step on it at SAE is about 0.2 V at
+       count 0 and 0.4 V at count 16: the kick depends on the count.
+     - medium
+     - None this round; it is one of the causes of the residual that remains.
+     - offset bench residual at counts 0, 8, 15 in 40 samples.
+     - residual_offset NOT met (pending).
+   * - S5
+     - The tail's drain kicks VB by +26 mV (count 0) and +10 mV (count 16) at SAE, and VB recovers over 16 to
+       25 ns, so part of a kick carries into the next decisions.
+     - medium
+     - None this round (a 1 pF decoupling or a buffer on VB).
+     - decide and column benches (decisions back to back).
+     - Column and decide: 0 errors at the five corners (working runs).
+   * - S6
+     - The bias start-up row compares copies of one circuit and cannot fail on a dead bias; the held copy's
+       output latch started at mid-rail.
+     - low
+     - Row bias_alive (lowest VB of the copies at least 200 mV); output latches set by .ic.
+     - bias bench (rows bias_start, bias_alive).
+     - bias_alive 308 to 366 mV, start error 0 mV at the five corners (extracted sense amplifier, working run).
+   * - S7
+     - Static current about 3 uA at tt (bias, trickle, start-up pull-up): about 30 fJ per 8 ns operation.
+     - low
+     - None; counted in the energy work that follows.
+     - energy bench.
+     - Energy row pending (energy, budget_sa_energy).
 
 CI time
 -------

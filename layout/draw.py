@@ -484,10 +484,12 @@ def feed(d, x, y0, y1):
     d.rect("Metal2", x - STUB / 2, lo - VIA / 2 - VIA_END, x + STUB / 2, hi + VIA / 2 + VIA_END)
 
 
-def tgate(d, x0, a, b, gn, gp, wn=1.0, wp=1.0, l=0.13, nn=1, np_=2):
+def tgate(d, x0, a, b, gn, gp, wn=1.0, wp=1.0, l=0.13, nn=1, np_=2, tie_pins=False):
     """Transmission gate between a and b: an NMOS of nn fingers (gate gn) and a PMOS of np_ fingers (gate gp)
     on one column pitch: PMOS junctions b, a, b, ..., b; the NMOS's a, b, a, ... under the PMOS's second
-    column on. gn or gp may be "VDD" or "VSS" (a tie-off, through a Metal2 feed at the cell's side).
+    column on. gn or gp may be "VDD" or "VSS" (a tie-off, through a Metal2 feed at the cell's side); with
+    tie_pins, a tied gate also gets its pin where a driven one has it (a PMOS gate on VSS through that pin
+    alone), so that the caller can route it as it routes a driven gate.
     Returns (pins {name: (x, y, Metal1 box or 'm2')}, width)."""
     if np_ % 2 or not 1 <= nn <= np_:
         raise ValueError("tgate: an even PMOS finger count and no more NMOS fingers than PMOS ones")
@@ -522,23 +524,23 @@ def tgate(d, x0, a, b, gn, gp, wn=1.0, wp=1.0, l=0.13, nn=1, np_=2):
     hn = head(d, g0, g1, N_HEAD_Y, snap((n["gate"][nn // 2][1] + n["gate"][nn // 2][2]) / 2))
     if gn == "VSS":
         d.rect("Metal1", hn[0], RAIL - 0.01, hn[2], hn[3])
-    else:
+    if gn != "VSS" or tie_pins:
         # a 0.26 um line: not a wide line beside the VSS rail (M1.e)
         d.rect("Metal1", xl - 0.15, N_HEAD_Y - 0.13, hn[2], N_HEAD_Y + 0.13)
         if gn == "VDD":
             feed(d, xl, N_HEAD_Y, ROW_H - RAIL / 2)
-        else:
+        if gn not in ("VDD", "VSS") or tie_pins:
             pins["GN"] = (xl, N_HEAD_Y, hn)
     # PMOS gate bar above the PMOS
     hp = d.gate_bar(p["gate"][0][1], p["gate"][-1][2], p["y1"], cont_x=[ca])
     yp = snap((hp[1] + hp[3]) / 2)
     if gp == "VDD":
         d.rect("Metal1", hp[0], hp[1], hp[2], ROW_H - RAIL + 0.01)
-    else:
+    if gp != "VDD" or tie_pins:
         d.rect("Metal1", hp[0], hp[1], xr + 0.15, hp[3])
-        if gp == "VSS":
+        if gp == "VSS" and not tie_pins:
             feed(d, xr, yp, RAIL / 2)
-        else:
+        if gp not in ("VDD", "VSS") or tie_pins:
             pins["GP"] = (xr, yp, hp)
     if a == "VDD":          # a tied high: its PMOS column up into the gate bar (gp is VDD too)
         if gp != "VDD":
@@ -660,7 +662,7 @@ def insel_body(d):
         wp, lp, np_ = finger(sizes, f"X{name}P")
         if ln != lp:
             raise ValueError(f"X{name}N and X{name}P differ in length")
-        pins, w = tgate(d, x, a, b, gn, gp, wn=wn, wp=wp, l=ln, nn=nn, np_=np_)
+        pins, w = tgate(d, x, a, b, gn, gp, wn=wn, wp=wp, l=ln, nn=nn, np_=np_, tie_pins=b == "GP")
         tg[name] = pins
         x = snap(x + w)
     ipins, w = inv(d, x)
@@ -674,9 +676,16 @@ def insel_body(d):
         "GN": [p(tg["TR"]["B"], "m2"), p(tg["TB"]["B"], "m2")],
         "RD": [p(tg["TR"]["GP"]), p(tg["TB"]["GN"]), p(ipins["A"])],
         "RDB": [p(tg["TR"]["GN"]), p(tg["TB"]["GP"]), p(ipins["Y"])],
+        # the GP gates' ties routed as RD and RDB are (VSS where RD is low, VDD where RDB is high), so that
+        # GP's stubs, track and riser pass the same lines as GN's
+        "VSS": [p(tg["TP"]["GP"]), p(tg["TD"]["GN"])],
+        "VDD": [p(tg["TP"]["GN"]), p(tg["TD"]["GP"])],
     }
     # GP and GN on the lowest track, RD and RDB two tracks up: GP and GN see the same neighbours
-    tracks = route(d, nets, TRACK_Y0, tracks={"GP": 0, "GN": 0, "RD": 2, "RDB": 3})
+    tracks = route(d, nets, TRACK_Y0, tracks={"GP": 0, "GN": 0, "RD": 2, "RDB": 3, "VSS": 2, "VDD": 3})
+    # the VSS track as far past GP's track as RD's past GN's (RD runs on to the inverter)
+    b = tracks["VSS"]
+    d.rect("Metal3", b[0], b[1], snap(tracks["GP"][2] + tracks["RD"][2] - tracks["GN"][2]), b[3])
     ports = {"INP": tg["TP"]["A"][2], "INR": tg["TR"]["A"][2], "INB": tg["TB"]["A"][2],
              "GP": tracks["GP"], "GN": tracks["GN"], "RD": tracks["RD"], "VDD": vdd, "VSS": vss}
     return ports, x
@@ -711,8 +720,9 @@ def gate_cap(d, x0, y0, nf, w=0.15, l=0.13):
 
 # ---------------------------------------------------------------------------------------------
 # sense_amp: cells/sense_amp.sp, drawn in horizontal bands from the bottom: the bias resistor, the start-up
-# pull-up, the input select beside the rest of the bias, the tail, the input pair, the trim array, the latch
-# and the logic row of trim inverters and output latch. The matched parts are centred on one vertical axis.
+# pull-up, the rest of the bias, the input select with the VB decoupling gate, the tail, the input pair, the
+# trim array, the latch and the logic row of trim inverters and output latch. The matched parts are centred
+# on one vertical axis; sizes come from the netlist.
 LINE = 0.2              # Metal2 to Metal5 line (Mn.a)
 EXT = VIA / 2 + VIA_END # a line's end beyond the centre of its last via (Mn.c1)
 PITCH = 0.42            # parallel lines: LINE + Mn.b with room
@@ -782,6 +792,7 @@ def tie_rail(d, x0, x1, y, kind="p"):
 
 
 SAE_X = 0.35            # the SAE trunk, up the left side
+ON_STUB, ON_W = 1.2, 0.38  # ON's stub past its inverter's input: OP's load from the row's lines (extraction)
 TRIM_SHIELD = 0.16      # VDD line under each trim row (M1.a)
 SHIELD_GAP = 0.5        # its space to the X bar above and the Y bars below: little coupling to XP and XN
 TRACK_APART = 1.2       # the pair's XP and XN tracks, and its GP and GN tracks: little coupling between them
@@ -1052,6 +1063,8 @@ class SenseAmp:
             self.ports[net] = ("Metal1", shift(ports[net], 0, y0))
         self.ports["RD"] = ("Metal3", shift(ports["RD"], 0, y0))
         self.sel_tracks = {net: shift(ports[net], 0, y0) for net in ("GP", "GN")}
+        # GP's and GN's risers to the pair, near the inner end of the select's track
+        self.riser_x = {net: snap(box[2] - 0.4) for net, box in self.sel_tracks.items()}
         self.rails["VSS"].append(shift(ports["VSS"], 0, y0))
         self.rails["VDD"].append(shift(ports["VDD"], 0, y0))
         self.rails["VSS"].append(tie_rail(d, wsel, self.w, y0))
@@ -1139,22 +1152,24 @@ class SenseAmp:
         vline(d, "Metal2", self.x_vb, self.vb_y0, y_vb)
         cut(d, 2, self.x_vb, y_vb)
         # SAE: the XMS gates' bar, out to the left for the SAE line
-        hline(d, "Metal3", y_sae, SAE_X, sd0[-1])
+        # on past both risers of GP and GN, so that each crosses it
+        hline(d, "Metal3", y_sae, SAE_X, max(sd0[-1], snap(max(self.riser_x.values()) + 0.6)))
         self.y_sae_tail = y_sae
-        self.pair_shield_x1 = snap(sd0[-1] + 1.0)
         return snap(y_sae + 0.2)
 
     # ---- band E: the input pair XM1 (A, gates GP, drains XP) and XM2 (B, gates GN, drains XN), 16 units of
-    # two fingers around a drain, ABBA four times on one row, with a dummy at each end (junctions and gate
-    # on S). Sources down to the S bus, gates on pads below at the drain columns, drains up to XP and XN.
+    # two fingers around a drain, ABBABAAB twice on one row (a common centroid with one A and one B at the
+    # ends), with a dummy at each end (junctions and gate on S). Sources down to the S bus, gates on pads
+    # below at the drain columns, drains up to XP and XN.
     def band_pair(self, y0):
         """y0: the lowest free height (above the tail's SAE bar). Returns the top of the band."""
         d = self.d
-        l, w = 0.18, 1.0
-        units = "ABBA" * 4
+        w, l, nf = finger(self.sz, "XM1")
+        if finger(self.sz, "XM2") != (w, l, nf) or nf % 8:
+            raise ValueError("the pair's halves must be equal, in units of two fingers, eight at a time")
+        units = "ABBABAAB" * (nf // 8)           # common centroid, and one A and one B at the ends
         # a VSS shield on Metal3 between the tail's SAE bar and the gate tracks, out to the left strap
         y_sh = snap(y0 + 0.21 + 0.1)
-        self.shields.append((y_sh, self.pair_shield_x1))
         # GN and GP tracks 1.2 um apart (little coupling between them); every gate's stub runs down to the
         # lower track, so that GP and GN carry the same Metal2
         y_gn = snap(y_sh + 0.1 + 0.31 + 0.1)
@@ -1202,6 +1217,10 @@ class SenseAmp:
         xb = [x for n, x, _ in drains if n == "XN"]
         hline(d, "Metal3", y_gp, xa[0], xa[-1])
         hline(d, "Metal3", y_gn, xb[0], xb[-1])
+        # the shield below the GN track and a second one as far above the GP track, both past the tracks'
+        # ends: each track sees one shield alike
+        x_sh = snap(max(xa[-1], xb[-1]) + 0.65)
+        self.shields += [(y_sh, x_sh), (snap(y_gp + 0.1 + 0.31 + 0.1), x_sh)]
         self.gp_track, self.gn_track = (xa[0], xa[-1], y_gp), (xb[0], xb[-1], y_gn)
         # drains up to the XP and XN tracks
         # XP and XN tracks 1.2 um apart, every drain's stub up to the upper one
@@ -1218,7 +1237,6 @@ class SenseAmp:
         hline(d, "Metal3", y_xp, xa[0], xa[-1])
         hline(d, "Metal3", y_xn, xb[0], xb[-1])
         self.xp_pair, self.xn_pair = (xa[0], xa[-1], y_xp), (xb[0], xb[-1], y_xn)
-        self.pair_x = (r["act"][0], r["act"][2])
         return snap(y_xn + 0.1)
 
     # ---- band F: the trim array. Each bit's P group and N group are contiguous and centred on the axis (half
@@ -1355,18 +1373,20 @@ class SenseAmp:
             d.rect("GatPoly", xd, yg2 - GAT_EXT, xd + 0.13, yg2 + 0.7 + 0.3)
             pad, = gate_pads(d, min(g0, xd), max(g1, xd + 0.13), yg2 + 0.7, [cv])
             links.append((r["gate"][0][0], cv, snap((pad[1] + pad[3]) / 2)))
-        # the cross links: ON to the left gate, OP to the right gate, on Metal3 at two heights
+        # the cross links: ON to the left gate 0.305 um above the pads, OP to the right gate as far below,
+        # on Metal3, so that both carry the same Metal2 riser
         y_l = links[0][2]
         for k, (net, cx, cy) in enumerate(links):
-            yl = snap(y_l + k * 0.61)
+            yl = snap(y_l + (0.305 if k == 0 else -0.305))
             cut(d, 1, cx, cy)
-            vline(d, "Metal2", cx, cy, yl) if yl != cy else d.rect("Metal2", cx - 0.2, cy - 0.2, cx + 0.2, cy + 0.2)
+            vline(d, "Metal2", cx, cy, yl)
+            d.rect("Metal2", cx - 0.2, cy - 0.2, cx + 0.2, cy + 0.2)
             d.rect("Metal2", cx - 0.2, yl - 0.2, cx + 0.2, yl + 0.2)
             cut(d, 2, cx, yl)
             xl = x_on if net == "ON" else x_op
             hline(d, "Metal3", yl, cx, xl)
             cut(d, 2, xl, yl)
-        top2 = snap(y_l + 0.61 + 0.2)
+        top2 = snap(y_l + 0.305 + 0.2)
         self.nw_latch_top = snap(max(yg2 + 0.7 + NW_ENC, top2))
         # G3: latch NMOS 1.5u/0.5u; left XP | OP (gate ON), right ON | XN (gate OP); gate pads at the outer
         # junction's column, left below and right above; poly dummies beyond the outer ends
@@ -1420,7 +1440,7 @@ class SenseAmp:
                 pins, w = inv(sub, x)
                 inv_pins[k + half] = pins
                 x = snap(x + w)
-        dx = snap((self.w - x) / 2)                 # the output latch on the axis
+        dx = snap(self.xc - (gates["B1"]["A"][0] + gates["B2"]["A"][0]) / 2)   # OP, ON inputs about the axis
         rails(sub, -dx, self.w - dx)
         for k in order:
             if k != "L":
@@ -1450,7 +1470,11 @@ class SenseAmp:
             d.rect("Metal3", xl - 0.2, self.op_on_top - 0.2, xl + 0.2, self.op_on_top + 0.2)
             vline(d, "Metal4", xl, self.op_on_top, py)
             cut(d, 3, xl, py)
+            # ON's bar on past its inverter's input as a wider stub towards the C2P stack: OP's input sits
+            # beside C3N's inverter and gets more of the row's static lines; the stub gives ON as much
             hline(d, "Metal3", py, xl, px)
+            if net == "ON":
+                d.rect("Metal3", px, snap(py - ON_W / 2), snap(px + ON_STUB), snap(py + ON_W / 2))
             cut(d, 2, px, py)
             d.rect("Metal2", px - 0.2, py - 0.2, px + 0.2, py + 0.2)
             cut(d, 1, px, py)
@@ -1477,19 +1501,21 @@ class SenseAmp:
             vline(d, "Metal4", xt, min(ys), max(ys))
         # SAE: from the tail's bar up the left side to the reset PMOS's bar
         xs, ys = self.sae_latch
-        hline(d, "Metal3", ys, xs, SAE_X)
+        # on past the XN trunk, so that it crosses both trunks of XP and XN
+        hline(d, "Metal3", ys, snap(self.x_trunk["XN"] + 0.8), SAE_X)
         cut(d, 3, SAE_X, ys)
         cut(d, 3, SAE_X, self.y_sae_tail)
         self.ports["SAE"] = ("Metal4", vline(d, "Metal4", SAE_X, self.y_sae_tail, ys))
         # GP, GN: from the input select's tracks up to the pair's gate tracks
         for net, (xa, xb, y) in (("GP", self.gp_track), ("GN", self.gn_track)):
             box = self.sel_tracks[net]
-            x = snap(box[2] - 0.4)                  # near the inner end of the select's track
+            x = self.riser_x[net]
             yb = snap((box[1] + box[3]) / 2)
             cut(d, 3, x, yb)
             cut(d, 3, x, y)
             hline(d, "Metal3", y, x, xa)            # the pair's track, out to the column
-            vline(d, "Metal4", x, yb, y)
+            # both risers up to the upper track (GN's end is a stub), so that each crosses the other's track
+            vline(d, "Metal4", x, yb, max(self.gp_track[2], self.gn_track[2]))
 
     def straps(self, y_top):
         """VSS and VDD on Metal2 up both sides; every rail that reaches a side joins its strap there."""

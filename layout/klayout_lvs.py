@@ -4,8 +4,8 @@ Runs the kit's KLayout LVS deck ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs
 cell against its schematic, and fails unless the deck reports a match:
     python3 layout/klayout_lvs.py precharge [--gds build/layout/precharge.gds] [--run-dir build/layout/klvs]
 The deck reads kit devices as M, C and R elements, while the cells instantiate the kit's subcircuit models
-(X... sg13_lv_pmos, X... cap_cmim, X... rhigh) for ngspice: the schematic is rewritten into that form first, and the
-estimated wire loads (cparasitic) are dropped, since a drawn cell carries its own wiring.
+(X... sg13_lv_pmos, X... cap_cmim, X... rhigh) for ngspice: the schematic is rewritten into that form first,
+and the estimated wire loads (cparasitic) are dropped, since a drawn cell carries its own wiring.
 The layout is extracted first (the deck's --net_only), dummy transistors (drain, gate and source on one net,
 as at the ends of a matched row) are dropped from that netlist, as signoff's LVS drops them, and the deck then
 compares the rest with the schematic (--layout_netlist).

@@ -63,8 +63,8 @@ sa-noise:
 	@rm -rf $(CROSS)/noise_all && mkdir -p $(CROSS)/noise_all/spec/sa_noise && \
 	  for d in noise noise_ss_cold noise_ff_hot; do cp -r $(CROSS)/$$d/spec/sa_noise/* $(CROSS)/noise_all/spec/sa_noise/ \
 	  2>/dev/null; done; true
-	$(PYTHON) benches/crossings.py noise $(CROSS)/noise_all --rc $(CROSS)/noise.rc --doc $(CROSS_DOC) \
-	  --command "make sa-noise"
+	$(PYTHON) benches/crossings.py noise $(CROSS)/noise_all --rc $(CROSS)/noise.rc --log $(CROSS)/noise.log \
+	  --doc $(CROSS_DOC) --command "make sa-noise"
 
 # 40 mismatch samples at each corner (the rows of benches/crossings.toml)
 cell-stability:

@@ -266,3 +266,45 @@ def test_record_takes_the_generators_title():
     doc = crossings.replace_section("# Crossings: old\n\nold head\n\n<!-- section: mim -->\n## MIM\n", "noise",
                                     "## Noise\n\nbody")
     assert doc.startswith(crossings.TITLE) and "old head" not in doc and "## MIM" in doc
+
+
+def test_offset_stop_reads_the_last_transient():
+    stop = crossings.offset_stop((CASES / "crossings_offset_session.log").read_text())
+    # code 2 (vt1 set, vt5 cleared before the last run), 75 C, count 5 at 1.0 V (28.125 mV a count), +16 mV
+    assert stop["vdd"] == 1.0 and stop["temp"] == 75.0 and stop["code"] == 2
+    assert stop["before"] == 2 and stop["long_looks"] == 1 and stop["t_end_ns"] == pytest.approx(5.0)
+    (d,) = stop["decisions"]
+    assert d["count"] == 5 and d["vd_mv"] == pytest.approx(16.0)
+    assert (stop["dec"], stop["op"], stop["on"]) == (2.5e-05, 0.831, 0.802)
+    text = crossings.describe_stop(stop, -20.0)
+    assert "at 1 V, 75 C, code 2: count 5" in text and "OP = 0.831 V, ON = 0.802 V" in text
+
+
+def test_offset_stop_in_a_waveform_run_gives_each_decision():
+    stop = crossings.offset_stop((CASES / "crossings_offset_session_timing.log").read_text())
+    assert [(d["count"], round(d["vd_mv"], 3)) for d in stop["decisions"]] == [(0, 3.0), (0, -5.0), (0, 3.0)]
+    assert stop["code"] == 1 and stop["dec"] is None
+    text = crossings.describe_stop(stop, -20.0)
+    assert "1.2 V, -20 C, code 1" in text and "printed no DEC, OP, ON" in text
+
+
+@pytest.mark.parametrize("name", ["crossings_offset_ok.log", "crossings_log_garbled.log"])
+def test_offset_stop_without_a_session_fails(name):
+    with pytest.raises(crossings.RecordError):
+        crossings.offset_stop((CASES / name).read_text())
+
+
+def test_crossings_section_says_where_the_offset_bench_stopped(tmp_path):
+    for bench in crossings.BENCH_FIGURES:
+        folder = tmp_path / "ss_cold" / "spec" / bench / "ss_hot_temp_-20.0"
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "crossings_run_ok.sp", folder / "header.spice")
+        if bench == "offset":
+            (folder / "command.log").write_text("offset bench failed: latch did not evaluate\n")
+            shutil.copy(CASES / "crossings_offset_session.log", folder / "offset_ngspice.log")
+        else:
+            (folder / "command.log").write_text("".join(f"{n} = 1\n" for n in crossings.BENCH_FIGURES[bench]))
+    lines, failures = crossings.section_crossings(tmp_path, ["ss_cold"], "make crossings", "today")
+    text = "\n".join(lines)
+    assert [f.split(":")[0] for f in failures] == ["ss_cold offset"]
+    assert "- ss_cold: offset bench failed: latch did not evaluate; transient 3 of the session" in text

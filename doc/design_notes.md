@@ -156,3 +156,33 @@ not kept); the benches in benches/ are the runs that count.
   change: a calibration at a common mode inside the operating range (the column would need matched rows to fire
   in both columns), or a first stage whose gain does not fall at the top common mode (input level shift or a
   PMOS pair beside the NMOS one), and input gates that isolate the bitlines at SAE.
+
+## Sense amplifier layout: couplings and parasitics (layout/draw.py)
+Each was seen on the netlist that signoff extracted from an earlier draft (`signoff extract`, C only) and fixed:
+- XP and XN tracks 0.42 um apart coupled 4.5 fF to each other; now 1.2 um apart.
+- The SAE bar coupled 1.1 fF into GN only; a VSS shield now runs between them.
+- Compressed trim rows put each X bar beside the previous row's Y bar (2.2 fF, uneven); VDD shield lines 0.5 um
+  away now separate them.
+- GN ran beside the RD and RDB tracks in the input select; GP and GN now share one track.
+- A gate bar with several contacts on one pad would have shorted straps passing between its pads; each contact
+  now has its own pad.
+- Still open on the drawn cell: wiring of 15.4 fF on each of XP and XN, 14 to 16 fF on GP and GN and 4 fF on OP
+  and ON, against the schematic's estimates of 0.3 to 0.5 fF. On the extracted netlist (offset bench, nominal
+  devices) the trim's reach from mid code falls from 22.1 to 15.6 mV at sf_cold and decisions at ss_hot take
+  2.5 ns (count 0) and 2.7 ns (count 15), against 1.6 ns on the schematic; the systematic offset is +2.3 to
+  +3.4 mV from GN's extra wiring and unequal gate-drain coupling of the two sides.
+
+## The latch does not decide at ss 1.0 V -20 C on the extracted sense amplifier (crossing, open)
+- Seen: `make crossings` (doc/crossings.md): the offset bench stops at count 16 (higher input 0.55 V), code 63:
+  4 ns after SAE, OP 0.83 V and ON 0.80 V, the latch not evaluated; on the schematic an hour earlier the same
+  crossing passed (residual 0.36 mV, cycle 7.58 ns).
+- Cause: at 0.55 V common mode and -20 C the slow NMOS pair needs most of the input level as VGS, the tail
+  source is in triode, and the extracted wiring (15 fF on each integration node, 14 to 16 fF on the pair's
+  gates) slows integration further.
+- Not mended in this round: listed in signoff/pending (crossings).
+
+## Noise deck stopped at count 0 (benches/sa_noise.sp)
+- Seen: `make sa-noise` stopped at count 0 at tt, sf_cold and fs_cold with 'timestep too small at node inp'.
+- Cause: the 1 GH inductors that hold the inputs at their levels for .noise also held them through the
+  transient that finds the operating point.
+- Fix: 1 nH during the transient, 1 GH for the noise analysis; the cases that had run gave the same values.
