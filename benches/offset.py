@@ -156,9 +156,10 @@ def decision(values, vdd, final=False):
     """DEC from the final levels of DEC, OP and ON.
 
     Returns 0 or 1 when the latch has decided cleanly (OP and ON a rail apart, DEC at a rail and agreeing with
-    them), None when it is still resolving. With final=True (after the long evaluation) a latch still resolving
-    is taken as sitting at its trip point and decided by the sign of ON - OP, as long as it has evaluated (OP
-    and ON are not both still high); every other inconsistency raises.
+    them), None when it is still resolving, which includes a DEC still at its old level just after a late split
+    of OP and ON (the output latch follows them by a few inverter delays). With final=True (after the long
+    evaluation) a latch still resolving is taken as sitting at its trip point and decided by the sign of
+    ON - OP, as long as it has evaluated (OP and ON are not both still high); every other inconsistency raises.
     """
     dec, op, on = values["dd"], values["dop"], values["don"]
     if min(op, on) > 0.8 * vdd:
@@ -167,6 +168,8 @@ def decision(values, vdd, final=False):
     if abs(op - on) >= 0.8 * vdd and clean_dec:
         bit = 1 if dec > 0.5 * vdd else 0
         if bit != (1 if on < op else 0):
+            if not final:
+                return None
             raise BenchError(f"DEC = {bit} disagrees with the latch outputs OP = {op:.3f} V, ON = {on:.3f} V")
         return bit
     if not final:

@@ -134,9 +134,18 @@ def test_decision_reads_clean_outcomes_of_both_signs():
 
 def test_decision_rejects_inconsistent_or_unevaluated_latches():
     with pytest.raises(offset.BenchError):
-        offset.decision({"dd": 1.0, "dop": 0.0, "don": 1.0}, 1.0)  # DEC against the latch
+        offset.decision({"dd": 1.0, "dop": 0.0, "don": 1.0}, 1.0, final=True)  # DEC against the latch
     with pytest.raises(offset.BenchError):
         offset.decision({"dd": 0.0, "dop": 0.99, "don": 0.98}, 1.0)  # never evaluated
+
+
+def test_decision_waits_for_an_output_latch_behind_a_late_split():
+    # OP, ON split just before the read, DEC still at its old level: look again, in either sense
+    assert offset.decision({"dd": 1.0, "dop": 0.0, "don": 1.0}, 1.0) is None
+    assert offset.decision({"dd": 0.0, "dop": 1.0, "don": 0.0}, 1.0) is None
+    # after the long look the same disagreement is a fault
+    with pytest.raises(offset.BenchError):
+        offset.decision({"dd": 0.0, "dop": 1.0, "don": 0.0}, 1.0, final=True)
 
 
 def test_decision_still_resolving_waits_then_reads_the_sign():

@@ -186,3 +186,21 @@ Each was seen on the netlist that signoff extracted from an earlier draft (`sign
 - Cause: the 1 GH inductors that hold the inputs at their levels for .noise also held them through the
   transient that finds the operating point.
 - Fix: 1 nH during the transient, 1 GH for the noise analysis; the cases that had run gave the same values.
+
+## Drawn sense amplifier's offset +2 to +3 mV (layout/draw.py)
+- Seen: offset bench on the extracted sense amplifier, nominal devices: pretrim +2.3 to +3.4 mV over the five
+  corners against -0.6 to -1.3 mV on the schematic; the code kept at the other temperature end left 3.14 mV at
+  ss_hot (trim_drift, 3 mV).
+- Cause: OP's first inverter sat beside the bit-3 trim inverter (about 0.2 fF more fixed-level load on OP than
+  on ON), and the GP/GN tie-off and SAE wiring was not mirrored (GN 1.5 fF more than GP, XP-GP coupling 0.93 fF
+  against 0.64 fF for XN-GN). Edited copies of the extracted netlist found OP/ON the larger share.
+- Fix: the GP gates' tie-offs routed like RD/RDB on matching tracks, shields on both sides of the pair's gate
+  tracks, the SAE bars run past both sides, and a matched Metal3 stub on ON. Pretrim 0.55 to 0.95 mV and the
+  drift 0.73 to 1.52 mV over the five corners (`signoff run signoff/sense_amp.toml`, extracted).
+
+## Offset bench read a late decision as a fault (benches/offset.py)
+- Seen: a working run on the extracted sense amplifier at ss_hot stopped with 'DEC = 1 disagrees with the latch
+  outputs': at count 8, vd = -1.53 mV, OP and ON sat near 0.42 V until 4.3 ns after SAE and split in the last
+  0.5 ns before the read; the output latch had not followed yet.
+- Fix: a DEC that disagrees with OP and ON at the first look is taken as still resolving (the longer look
+  follows); after the longer look it is still a fault. Tested in tests/test_offset.py.
