@@ -306,8 +306,8 @@ gates), by hand with single-device runs of the kit's models; no bench was run fo
        pulse grow by 1.23x; both change the drawn precharge and the timing block, left to the energy work.
      - step bench at the five corners; decide (full deck at the corners, short deck in 40 samples).
      - Step 11.95 mV (ss_hot) to 18.06 mV (working run): row (10 mV) met, the budget's 15 mV at sf_cold NOT
-       met (13.05 mV), pending (budget_step). Decide: 0 wrong at the five corners, least margin 10.5 mV
-       (working run); 40 samples: README (CI run).
+       met (13.05 mV), pending (budget_step). Decide: 0 wrong at the five corners (working run); in 40 samples
+       at ss_hot (CI run of f8d87d1) sample 30 decided 2 of 6 wrong: decide_mismatch NOT met (doc/design_notes.md).
    * - S2
      - The tail current varies 20 to 26 % (sigma) from sample to sample through the bias unit's small area
        (0.375 um2), so the decision time spreads (1.37 to 2.02 ns at ss_hot in 40 samples).

@@ -52,8 +52,28 @@ that leaves 1.0 to 1.32 V: the moves that recalibration bounds).
 
 ## Figures
 
+Drawn and extracted (`signoff run signoff/sense_amp.toml`, SIGNOFF PASS: DRC 0, LVS 86 devices and 14 ports
+matched, 1770 um2; offset bench on the netlist Magic extracted, C only, nominal devices, working run):
+
+| corner | pretrim mV | reach from mid mV | LSB mV | reach ratio | code | residual mV | drift mV |
+|---|---|---|---|---|---|---|---|
+| tt | 0.92 | 22.4 | 0.71 | 0.73 | 29 | 1.02 | 1.17 |
+| ss_hot | 0.95 | 18.4 | 0.59 | 0.74 | 29 | 0.67 | 1.05 |
+| ff_cold | 0.89 | 23.8 | 0.76 | 0.76 | 29 | 1.14 | 1.52 |
+| sf_cold | 0.55 | 15.7 | 0.50 | 0.65 | 30 | 0.55 | 0.73 |
+| fs_cold | 0.89 | 21.7 | 0.69 | 0.73 | 30 | 0.77 | 1.02 |
+
+The drawn wiring (about 15 fF on each integration node, 17 fF on each pair gate, 4 fF on OP and ON) cuts the
+trim's reach by about 28 % and slows decisions: 1.63 ns at tt and 2.5 ns (count 0) to 2.7 ns (count 15) at
+ss_hot, against 1.1 and 1.6 ns on the schematic (an earlier drawn version, same wiring loads). The layout
+(doc/layout_sense_amp.png): common-centroid input pair with shorted dummies at the row ends, each trim bit's P
+and N groups centred on the axis with half their fingers either side, latch pairs mirrored about the axis (one
+finger each, so not interleaved), poly dummies at the ends of the trim and latch rows.
+
+Schematic (before the layout), for comparison:
+
 Five corners, nominal devices (`signoff sim signoff/macsum.toml offset --samples 0`, working run of the
-final netlist, schematic):
+final netlist, schematic, estimated wire loads):
 
 | corner | pretrim mV | reach from mid mV | LSB mV | reach ratio | code | residual mV | t_decide ps (count 0 / 15) | energy fJ | drift mV | recal mV |
 |---|---|---|---|---|---|---|---|---|---|---|
