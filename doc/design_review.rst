@@ -307,7 +307,8 @@ gates), by hand with single-device runs of the kit's models; no bench was run fo
      - step bench at the five corners; decide (full deck at the corners, short deck in 40 samples).
      - Step 11.95 mV (ss_hot) to 18.06 mV (working run): row (10 mV) met, the budget's 15 mV at sf_cold NOT
        met (13.05 mV), pending (budget_step). Decide: 0 wrong at the five corners (working run); in 40 samples
-       at ss_hot (CI run of f8d87d1) sample 30 decided 2 of 6 wrong: decide_mismatch NOT met (doc/design_notes.md).
+       at ss_hot (CI run of f8d87d1) samples 10, 15 and 30 decided 2 or 3 of 6 wrong: decide_mismatch NOT met
+       (doc/design_notes.md).
    * - S2
      - The tail current varies 20 to 26 % (sigma) from sample to sample through the bias unit's small area
        (0.375 um2), so the decision time spreads (1.37 to 2.02 ns at ss_hot in 40 samples).
@@ -354,4 +355,32 @@ gates), by hand with single-device runs of the kit's models; no bench was run fo
 CI time
 -------
 
-Filled from the CI run that the README's table repeats.
+From the clean-clone CI run of ``.ci/run`` on commit f8d87d1 (2026-12-25, 8 cores, ``signoff run`` with its
+default workers), which had not finished when this was written: each run's time from its run folder's first
+file to its last, for the benches that had run. The steps before ``signoff run`` (packages, generated files,
+logic build and tests, Python tests, the layouts drawn with the kit's KLayout LVS and DRC and the own rule
+check) took about 8 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - time a run
+     - CPU-minutes, all runs
+   * - column (extracted sense amplifier and precharge)
+     - 5 corners
+     - 8.8 to 9.9 min
+     - 46.8
+   * - decide (full deck at the corners, short deck for the samples)
+     - 5 corners + 40 samples at ss_hot
+     - 2.1 to 4.8 min
+     - 124.6
+   * - offset (extracted sense amplifier)
+     - 16 of 45 runs done
+     - 5.1 to 11.3 min
+     - 139.8 so far
+
+The offset bench on the extracted sense amplifier takes about twice as long a run as on the schematic (more
+slow decisions at ss_hot); the whole run will exceed the plan's 45 minutes. The precharge's and the sense
+amplifier's own configurations took 2 and 25.5 minutes in working runs (DRC about 9 minutes of the latter).

@@ -44,42 +44,34 @@ kit's devices, `make design-tables`).
 
 ## Results
 
-The table is the one `signoff run signoff/macsum.toml` printed (build/signoff/macsum/spec/table.md) in the
-clean-clone CI run of `.ci/run` on 2026-12-25 (commit 4e5148c, 31 min wall on 8 cores, SIGNOFF OPEN, exit 0).
-Every figure is from the schematic: kit devices with junction areas, estimated wire loads and coupling
-capacitors, the logic in d_cosim; nothing is extracted, and rows that the specification sets on an extracted
-netlist are held to the schematic until the layouts exist (signoff/pending: extracted_rows). "Where" names the
-corner (and mismatch sample) of the worst value.
+The design is not signed off: the last CI run (`.ci/run` on a clean clone, commit f8d87d1, 2026-12-25) failed
+the locked row decide_mismatch in 3 of 40 mismatch samples and had not finished when this table was written.
+The table gives each row's figure from the runs of the present design named beside it. "Extracted" means the
+sense amplifier and the precharge are the netlists signoff extracted from their layouts (Magic, capacitance
+only), the other leaves schematics with estimated wire loads; "schematic" means every leaf is a schematic.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Whole column: wrong read bits, wrong decisions and flipped cells, typical (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Whole column: wrong read bits, wrong decisions and flipped cells, every corner (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Wrong decisions at sums of threshold +-1, thresholds 1 to 15 (transistors, extracted sense amplifier) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Wrong decisions after calibration in each of 40 mismatch samples of the whole column, ss 1.0 V 85 C (transistors) | at most 0 | 0 |  | ss_hot sample 1 | 0 | 0 | met on the schematic |
-| Sense-amplifier offset after trim, worst over the input common-mode range, each of 40 samples (extracted) | at most 3 | 5.6719 | mV | ss_hot sample 7 | 0.4219 | 5.6719 | missed on the schematic |
-| Sense-amplifier offset sigma before trim (reported) | no limit | 4.5444 | mV | ss_hot, sigma of 40 samples | 4.5444 | 4.5444 | measured on the schematic (stretch) |
-| Least reach of the trim code from mid code, input-referred (bound by the goal trim_cover_sigmas) | no limit | 23.031 | mV | tt | 14.094 | 27.5 | measured on the schematic (stretch) |
-| Smallest bitline step per count over counts 0 to 16 (schematic) | at least 10 | 14.835 | mV | ss_hot | 14.835 | 23.044 | met on the schematic |
-| Stored bits flipped during compute cycles at counts 0 and 16, and with one opposite weight among 16 fired rows (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Full compute cycle at 1.0 V (extracted) | at most 10 | 7.2947 | ns | ss_hot vdd=1.0 | 4.1277 | 7.2947 | met on the schematic |
-| Energy per column operation, most over the bench's patterns, 1.2 V 27 C typical (transistors) | at most 0.5 | 0.96024 | pJ | tt | 0.96024 | 0.96024 | missed on the schematic |
-| Model against transistors: bitline voltage at sense time, worst over counts 0 to 16 | at most 3 |  | mV |  |  |  | not measured |
-| Model-predicted column yield at 1.0 V from 10,000 samples | at least 99.9 |  | % |  |  |  | not measured (stretch) |
-| Self-checking bench of the calibration and control logic around the model | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack, slow Liberty, 5% derate, routed | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack, fast Liberty, 5% derate, routed | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Sense-amplifier residual with the trim code found at the corner, after moving to the other temperature end and the other supply end, counts 0 and 15 (schematic) | at most 3 | 1.0781 | mV | ff_cold | 0.2656 | 1.0781 | met on the schematic |
-| As trim_drift, each of 40 mismatch samples, ss 1.0 V 85 C (schematic) | at most 3 | 13.078 | mV | ss_hot sample 9 | 1.3281 | 13.078 | missed on the schematic |
-| Trim range at the count-16 common mode over the range at count 0 (schematic) | at least 0.85 | 0.3511 |  | sf_cold | 0.3511 | 0.7669 | missed on the schematic |
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| function_tt, function: whole column errors | 0 | 0 at the five corners (least margin 7.07 mV, ss_hot) | CI of f8d87d1, column bench, extracted | met |
+| decide: wrong decisions, T = 1..15, S = T +- 1 | 0 | 0 at the five corners (least margin 7.04 mV, ss_hot) | CI of f8d87d1, extracted | met |
+| decide_mismatch: wrong decisions, 40 samples at ss_hot | 0 | 2 to 3 wrong in samples 10, 15, 30 | CI of f8d87d1, short deck, extracted | MISSED |
+| residual_offset: offset after trim, 40 samples at ss_hot | 3 mV | 0.64 to 6.52 mV, 12 of 40 above 3 mV | working run, schematic | missed, pending |
+| residual_offset_drawn: offset after trim, five corners | 3 mV | 0.55 to 1.14 mV | `signoff run signoff/sense_amp.toml`, extracted | met |
+| pretrim_sigma (reported) | - | 6.07 mV | working run, 40 samples, schematic | reported |
+| trim_range, goal trim_cover_sigmas | 4 sigma | 22.1 mV at sf_cold: 3.63 sigma (schematic); 15.7 mV extracted | working runs | missed, pending |
+| trim_reach (project row) | 0.85 | 0.65 to 0.76 | `signoff run signoff/sense_amp.toml`, extracted | missed, pending |
+| trim_drift (project row) | 3 mV | 0.73 to 1.52 mV | same, extracted | met |
+| trim_drift_mismatch, trim_recal (project rows), 40 samples | 3 mV | up to 7.36 and 6.92 mV | working run, schematic | missed, pending |
+| bias_start, bias_alive (project rows) | 1 mV, 200 mV | 0 mV; 308 to 366 mV | working run, extracted | met |
+| step: smallest step per count | 10 mV | 11.95 mV (ss_hot) to 18.06 mV | working run, schematic sense amplifier | met |
+| disturb: flipped bits | 0 | 0 | working run, schematic | met |
+| cycle at 1.0 V | 10 ns | 8.96 ns (ss_hot), 7.47 ns (sf_cold) | working run, extracted | met |
+| cycle_drawn (precharge drawn) | 10 ns | 4.14 to 7.30 ns | `signoff run signoff/precharge.toml`, precharge extracted | met on the schematic, pending |
+| energy at tt | 0.5 pJ | 0.960 pJ (first cut) | CI of 4e5148c | missed, pending |
+| model, yield, logic bench, reset test, flow rows | - | not built | - | pending |
 
-Beside the table, the same run printed: goal trim_cover_sigmas 5.07 by signoff, which takes the trim range at
-tt; at the least range over the corners (14.09 mV at sf_cold) the trim covers 3.10 pre-trim sigma against 4
-(`make trim-cover`, benches/trim_cover.py), not met and pending. The planted fault short_access (the bitcell's access
-devices typed 0.3 um long instead of 3 um, tests/faults/) was caught: the disturb row failed on its copy. Every open item, with its reason, is in
-signoff/pending; docs/review.md gives the design review's findings and each bench's CI time.
+Every open item, with its reason and figure, is in signoff/pending; doc/design_review.rst gives every review
+case and the run that covers it; doc/design_notes.md each design failure met.
 
 ## Set-up and use
 
@@ -112,15 +104,19 @@ yourself at least every 10 ms divided by your rate in K/ms. rtl/notes.md has the
 
 ## Where things are
 
-- signoff/macsum.toml: the project's configuration (benches, leaf cells, faults, own rows); it includes
-  signoff/macsum.limits.toml, the specification's locked rows. signoff/pending: every open item, with its
-  reason.
+- signoff/macsum.toml: the project's configuration (benches, leaf cells, layout keys of the drawn leaves,
+  faults, own rows); it includes signoff/macsum.limits.toml, the specification's locked rows.
+  signoff/sense_amp.toml and signoff/precharge.toml: the drawn blocks' configurations (kind analog). signoff/pending:
+  every open item, with its reason.
 - benches/: plain ngspice decks (step, disturb, cycle, energy: typed out by benches/gen_decks.py; column and
-  decide: typed out by benches/gen_cosim.py with their harness programs), the offset command bench
-  (benches/offset.py), the trim-cover figure (benches/trim_cover.py, run on signoff's values.csv) and the plot
-  script.
-- doc/design_notes.md: each design failure met, its cause and fix. docs/review.md: the design review's
-  findings, the run that shows each, and each bench's CI time. doc/design_review.rst: review cases that held.
-  doc/sense_amp.md, rtl/notes.md, design/NOTES.md, design/sizing.md: block notes.
-- tests/: Python tests of the measurement scripts (tests/cases/ holds their inputs) and the planted fault
-  (tests/faults/).
+  decide: typed out by benches/gen_cosim.py with their harness programs; bias, by hand), the command benches
+  benches/offset.py and benches/decide.py (full deck at a corner, short deck for a mismatch sample), and the
+  runs outside CI (benches/crossings.py, mk/crossings.mk; results in doc/crossings.md).
+- layout/: the gdstk script that draws the sense amplifier and the precharge (layout/draw.py; the GDS is built,
+  never committed), the kit's KLayout LVS as the project's own check (layout/klayout_lvs.py) and the own LU.b and
+  wide-line spacing check (layout/kit_rules.py); doc/layout_*.png.
+- doc/design_review.rst: every review case, its severity, fix, the run that covers it and its result, and each
+  bench's CI time. doc/design_notes.md: each design failure met, its cause and fix. doc/sense_amp.md,
+  rtl/notes.md, design/NOTES.md, design/sizing.md: block notes.
+- tests/: Python tests of the measurement and layout scripts (tests/cases/ holds their inputs) and the planted
+  faults (tests/faults/).

@@ -205,13 +205,18 @@ Each was seen on the netlist that signoff extracted from an earlier draft (`sign
 - Fix: a DEC that disagrees with OP and ON at the first look is taken as still resolving (the longer look
   follows); after the longer look it is still a fault. Tested in tests/test_offset.py.
 
-## Wrong decisions in a mismatch sample of the whole column (decide_mismatch, open)
+## Wrong decisions in mismatch samples of the whole column (decide_mismatch, open)
 - Seen: the CI run of commit f8d87d1 (`.ci/run` on a clean clone, decide short deck, 40 mismatch samples at
-  ss_hot, sense amplifier and precharge extracted): sample 30 decided S = 9 at T = 8 and S = 16 at T = 15 as
-  "not above" (2 wrong; trim code 18, least margin of the right decisions 2.66 mV). The first cut had met this
-  row (0 wrong in 40 samples, least margin 3.52 mV).
-- Cause: a large pre-trim offset (code 18, about 8 mV) is trimmed at the inputs' top common mode, and the trim's
-  reach at counts 8 to 16 is only 0.65 to 0.76 of that (trim_reach), so several mV come back at high counts;
-  the sense amplifier's larger input also cut the step at ss_hot from 14.8 to about 12 mV (review case S1).
-- Not mended in this stop. Candidates: give back the 19 fF of input load on each sensed bitline (smaller MIM in
-  the precharge, or a pair of less area), and the sense amplifier changes named under attempt 3.
+  ss_hot, sense amplifier and precharge extracted): 3 samples of 40 decided wrong. Sample 10 (trim code 7):
+  S = T + 1 read as 'not above' at T = 1, 8 and 15; sample 15 (code 63, the end of the trim): S = T - 1 read
+  as 'above' at T = 8 and 15; sample 30 (code 18): S = T + 1 read as 'not above' at T = 8 and 15. The first cut
+  had met this row (0 wrong in 40 samples, least margin 3.52 mV). At the five corners without mismatch the
+  same run decided right (least margin 7.04 mV at ss_hot) and the column bench had no error.
+- Cause: the pre-trim offset's sigma grew from 4.5 to about 6 mV (the latch NMOS's offset is divided less with
+  the pair near weak inversion, the input gates are larger), while the drawn wiring cut the trim's reach from
+  mid code to 18.4 mV at ss_hot, about 3 sigma: sample 15 ran out of codes. Large trimmed offsets come back at
+  high counts (trim_reach 0.65 to 0.76). The larger input also cut the step at ss_hot from 14.8 to about 12 mV
+  (review case S1).
+- Not mended in this stop. Candidates: a larger trim unit or more bits for the drawn wiring, a latch whose
+  offset the first stage divides at the top common mode, and giving back the 19 fF of input load on each
+  sensed bitline.
