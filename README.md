@@ -55,10 +55,10 @@ only), the other leaves schematics with estimated wire loads; "schematic" means 
 | function_tt, function: whole column errors | 0 | 0 at the five corners (least margin 7.07 mV, ss_hot) | CI of f8d87d1, column bench, extracted | met |
 | decide: wrong decisions, T = 1..15, S = T +- 1 | 0 | 0 at the five corners (least margin 7.04 mV, ss_hot) | CI of f8d87d1, extracted | met |
 | decide_mismatch: wrong decisions, 40 samples at ss_hot | 0 | 2 to 3 wrong in samples 10, 15, 30 | CI of f8d87d1, short deck, extracted | MISSED |
-| residual_offset: offset after trim, 40 samples at ss_hot | 3 mV | 0.23 to 2.95 mV in the first 33 samples (extracted); 0.64 to 6.52 mV, 12 of 40 above 3 mV (schematic) | CI of f8d87d1, unfinished; working run | pending |
-| trim_recal, trim_drift_mismatch, 40 samples at ss_hot | 3 mV | 0.33 to 3.17 mV and 0.83 to 5.17 mV in the first 33 samples (extracted) | CI of f8d87d1, unfinished | missed, pending |
+| residual_offset: offset after trim, 40 samples at ss_hot | 3 mV | 0.23 to 3.64 mV, 2 of 40 above 3 mV (extracted); 0.64 to 6.52 mV, 12 of 40 above 3 mV (schematic) | CI of f8d87d1; working run | missed, pending |
+| trim_recal, trim_drift_mismatch, 40 samples at ss_hot | 3 mV | 0.33 to 3.52 mV (3 of 40 above 3 mV) and 0.83 to 5.64 mV (extracted) | CI of f8d87d1 | missed, pending |
 | residual_offset_drawn: offset after trim, five corners | 3 mV | 0.55 to 1.14 mV | `signoff run signoff/sense_amp.toml`, extracted | met |
-| pretrim_sigma (reported) | - | 4.44 mV in the first 33 samples (extracted); 6.07 mV in 40 (schematic) | CI of f8d87d1, unfinished; working run | reported |
+| pretrim_sigma (reported) | - | 4.38 mV in 40 samples (extracted); 6.07 mV in 40 (schematic) | CI of f8d87d1; working run | reported |
 | trim_range, goal trim_cover_sigmas | 4 sigma | 22.1 mV at sf_cold: 3.63 sigma (schematic); 15.7 mV extracted | working runs | missed, pending |
 | trim_reach (project row) | 0.85 | 0.65 to 0.76 | `signoff run signoff/sense_amp.toml`, extracted | missed, pending |
 | trim_drift (project row) | 3 mV | 0.73 to 1.52 mV | same, extracted | met |

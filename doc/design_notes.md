@@ -212,7 +212,7 @@ Each was seen on the netlist that signoff extracted from an earlier draft (`sign
   as 'above' at T = 8 and 15; sample 30 (code 18): S = T + 1 read as 'not above' at T = 8 and 15. The first cut
   had met this row (0 wrong in 40 samples, least margin 3.52 mV). At the five corners without mismatch the
   same run decided right (least margin 7.04 mV at ss_hot) and the column bench had no error.
-- Cause: the pre-trim offset's sigma grew from 4.5 to about 6 mV on the schematic (4.44 mV in the first 33
+- Cause: the pre-trim offset's sigma grew from 4.5 to about 6 mV on the schematic (4.38 mV in the 40
   extracted samples of the same CI run; the latch NMOS's offset is divided less with the pair near weak
   inversion, the input gates are larger), while the drawn wiring cut the trim's reach from
   mid code to 18.4 mV at ss_hot, about 3 sigma: sample 15 ran out of codes. Large trimmed offsets come back at
