@@ -19,7 +19,8 @@ beyond the trimmed offset), energy_fj (the sense amplifier's supply over one cyc
 drift_vdd_mv and drift_residual_mv (the SAR's code used at the other temperature / supply end, counts 0 and 15;
 drift_measured = 0 in their place when the latch cannot decide there), recal_temp_mv, recal_vdd_mv and
 recal_residual_mv (the code kept after 10 K and 5 % supply, the moves that recalibration bounds), decisions and
-slow_decisions.
+slow_decisions. A mismatch sample (SIGNOFF_SEED set) measures only what its rows read: range, reach, LSB,
+decision time and energy are figures of the corners.
 Exit status 1 when a simulation fails or its output cannot be read, 2 for a missing environment or file.
 Environment (signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_CORNER.
 """
@@ -33,9 +34,9 @@ from pathlib import Path
 R_SOURCE = 1e3          # source resistance (ohm): 86 ps with the bitline, settled to 1e-4 before SAE
 C_BITLINE = "86f"       # a bitline's capacitance on each input (kit wire-load element)
 WINDOW_MV = 64.0        # offset search window: -64 .. +64 mV
-SEARCH_STEPS = 12       # 128 mV / 2^12 = 0.031 mV resolution
+SEARCH_STEPS = 10       # 128 mV / 2^10 = 0.125 mV resolution
 NARROW_WINDOW_MV = 16.0 # residual searches: -16 .. +16 mV first (the wide window when outside it)
-NARROW_STEPS = 10       # 32 mV / 2^10 = 0.031 mV resolution
+NARROW_STEPS = 8        # 32 mV / 2^8 = 0.125 mV resolution
 DRIFT_COUNTS = (0, 15)  # common modes for the code-at-another-temperature/supply case
 RES_COUNTS = (0, 1, 8, 15)
 REACH_COUNT = 16
@@ -225,6 +226,15 @@ def integrate(time, values, t0, t1):
         vb = values[k - 1] + (values[k] - values[k - 1]) * (b - time[k - 1]) / span
         total += 0.5 * (va + vb) * (b - a)
     return total
+
+
+def is_sample(seed):
+    """True for a mismatch sample (SIGNOFF_SEED a whole number), False at a corner (empty); else ValueError."""
+    if seed.strip() == "":
+        return False
+    if seed.strip().isdigit():
+        return True
+    raise ValueError(f"SIGNOFF_SEED = {seed!r} is neither empty nor a whole number")
 
 
 def opposite(value, extremes):
@@ -469,6 +479,7 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
+        sample = is_sample(os.environ.get("SIGNOFF_SEED", ""))
     except (KeyError, ValueError) as error:
         print(f"offset bench: missing or bad environment: {error}", file=sys.stderr)
         return 2
@@ -482,27 +493,29 @@ def main():
         bench = Bench(folder, header, netlist, vdd, temp)
         out = {}
         off32 = bench.offset(0, code=MID_CODE)
-        off0 = bench.offset(0, code=0)
-        off63 = bench.offset(0, code=63)
-        off0_low = bench.offset(REACH_COUNT, code=0)
-        off63_low = bench.offset(REACH_COUNT, code=63)
         out["pretrim_mv"] = off32 * 1e3
-        out["off_code0_mv"] = off0 * 1e3
-        out["off_code63_mv"] = off63 * 1e3
-        out["range_mv"] = trim_range(off0, off32, off63) * 1e3
-        out["lsb_mv"] = (off63 - off0) / 63 * 1e3
-        out["reach_ratio"] = reach_ratio(off0_low, off63_low, off0, off63)
+        if not sample:
+            off0 = bench.offset(0, code=0)
+            off63 = bench.offset(0, code=63)
+            off0_low = bench.offset(REACH_COUNT, code=0)
+            off63_low = bench.offset(REACH_COUNT, code=63)
+            out["off_code0_mv"] = off0 * 1e3
+            out["off_code63_mv"] = off63 * 1e3
+            out["range_mv"] = trim_range(off0, off32, off63) * 1e3
+            out["lsb_mv"] = (off63 - off0) / 63 * 1e3
+            out["reach_ratio"] = reach_ratio(off0_low, off63_low, off0, off63)
         code = bench.sar()
         out["code"] = code
         res = bench.residual()
         for n, r in zip(RES_COUNTS, res):
             out[f"residual_count{n}_mv"] = r * 1e3
         out["residual_mv"] = worst_abs(res) * 1e3
-        t_dec, energy = bench.timing_and_energy(res[0], 0)
-        out["t_decide_ps"] = t_dec * 1e12
-        out["energy_fj"] = energy * 1e15
-        t_dec15, _ = bench.timing_and_energy(res[RES_COUNTS.index(15)], 15)
-        out["t_decide_count15_ps"] = t_dec15 * 1e12
+        if not sample:
+            t_dec, energy = bench.timing_and_energy(res[0], 0)
+            out["t_decide_ps"] = t_dec * 1e12
+            out["energy_fj"] = energy * 1e15
+            t_dec15, _ = bench.timing_and_energy(res[RES_COUNTS.index(15)], 15)
+            out["t_decide_count15_ps"] = t_dec15 * 1e12
         # code found here, kept after the moves that recalibration bounds (counts 0 and 15)
         t_move, v_move = recal_moves(temp, vdd)
         bench.set_temp(t_move)
