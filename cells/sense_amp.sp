@@ -27,13 +27,14 @@ XTBN INB RD GN VSS sg13_lv_nmos w=3u l=0.13u ng=3 as=0.72p ad=0.72p ps=5.44u pd=
 XTBP INB RDB GN VDD sg13_lv_pmos w=6u l=0.13u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
 
 * ---- bias: constant-gm cell, I = n UT ln(8) / R
-* about 0.7 uA at sf_cold, 1.0 uA at ss_hot and tt, 1.4 uA at ff 1.0 V 85 C (operating point, schematic)
+* I ~ 1/R: about 1.4 uA at sf_cold, 2 uA at ss_hot and tt, 2.8 uA at ff 1.0 V 85 C (twice the 24u resistor's);
+* supply current in reset 4.3 (sf_cold) to 8.1 uA (ff_cold), bias bench, schematic
 * unit device of the tail mirror; L = 0.5u as the tail
 XBA VB VB VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 * eight units (K = 8) over the resistor
 XBB PB VB RS VSS sg13_lv_nmos w=6u l=0.5u ng=8 as=1.365p ad=1.14p ps=11.14u pd=9.04u
-* 0.5u x 24u rhigh: sets the current near 1 uA, a tenth of an overhead of a decision's charge
-XRB RS VSS VSS rhigh w=0.5e-6 l=24e-6
+* 0.5u x 12u rhigh: about 2 uA; with 24u, search steps were unresolved when SAE fell at ss_hot
+XRB RS VSS VSS rhigh w=0.5e-6 l=12e-6
 * 1:1 PMOS mirror, long for output resistance (supply move of 5 % moves the current little)
 XPA VB PB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPB PB PB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -49,9 +50,9 @@ XCB VSS VB VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 * ID/gm and the trim's reach move little from count 0 to 16; L = 0.18u, not 0.13u, for the area
 XM1 XP GP S VSS sg13_lv_nmos w=16u l=0.18u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
 XM2 XN GN S VSS sg13_lv_nmos w=16u l=0.18u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
-* tail switch on the source: 4u, about 20 mV at 40 uA, so the current source keeps the headroom
+* tail switch on the source: 4u, about 40 mV at 80 uA, so the current source keeps the headroom
 XMS S SAE D0 VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-* tail current source: 43 units, 31 to 61 uA over the corners; W/L 64 for a saturation voltage near 0.1 V
+* tail current source: 43 units, about 60 to 120 uA over the corners; W/L 64 for a low saturation voltage
 XM0 D0 VB VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 * trickle: about half a unit, keeps S near its working level in reset (smaller step and kickback at SAE)
 XMK S VB VSS VSS sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u

@@ -14,7 +14,8 @@
 * Pulse width tracking: N is discharged by one shortened copy of the cell's access device (W 0.15 um, L 1.5 um,
 *   gate at VDD), so t_WL ~ C_N (VDD - V_trip) / I_rep and the step I_cell t_WL / C_BL ~ (C_N / C_BL)
 *   (I_cell / I_rep) (VDD - V_trip): the cell current cancels at every corner where n and p move together; sf and
-*   fs move V_trip and do not. C_N is the node's own load (sensing inverter gate and junctions, about 2 fF).
+*   fs move V_trip and do not. C_N is the node's own load (sensing inverter gate and junctions, about 2 fF)
+*   and a small gate capacitor, XCN, that sets the pulse for the step window.
 *   Why L = 1.5 um and not the cell's 3 um: a 3 um device's channel charge is large against its current (about a
 *   transit time of 0.5 ns), and at turn-on it pumped N up to 2 V (scratch run at tt), so the pulse could not be
 *   made shorter than 0.4 ns at tt by adding replicas. With 1.5 um: steps of 21 to 30 mV over the five corners,
@@ -52,6 +53,9 @@ XPW6 PNW WRB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd
 XPN N CK2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XR1 N VDD NS VSS sg13_lv_nmos w=0.15u l=1.5u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XNE NS ENN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+* N's load: gate 0.3u x 0.6u (about 1 fF), pulse about 1.5x: smallest step 17.4 mV at sf_cold, largest
+* 29.5 mV at fs_cold (step bench, schematic; 13.1 and 10.8 mV at sf_cold and ss_hot without it)
+XCN VSS N VSS VSS sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 * write replica node NW: two access-device copies against one pull-up copy (gate at VSS), 30 fF MIM
 * (4.5 x 4.5 um at 1.5 fF/um2)
 XPNW NW CK2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u

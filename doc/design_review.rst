@@ -8,8 +8,8 @@ reason for none), the test or run that covers it, and what that run shows now. T
   hand, no simulation;
 - two trim cases raised by a later reading of the plan (T1, T2);
 - a reading of the sense amplifier's second topology against the specification before it was built (R1 to
-  R10), and a second one of the cell as built (S1 to S7), each by hand with single-device runs of the kit's
-  models.
+  R10), a second one of the cell as built (S1 to S7), and a third of the bias current and an input-select
+  change (B1 to B12), each by hand with single-device runs of the kit's models.
 
 Every figure is from the schematic unless it says "extracted". "CI" is the clean-clone run of ``.ci/run`` that
 the README's table repeats; "working run" names a ``signoff sim`` command run on this machine while the design
@@ -302,13 +302,12 @@ gates), by hand with single-device runs of the kit's models; no bench was run fo
      - The sense amplifier's input loads each sensed bitline with about 38 fF, twice the first cut's 19 fF: the
        bitline grows from about 86 fF to 106 fF and the step shrinks by about a fifth.
      - high
-     - None yet: the precharge's MIM capacitor (48 fF a bitline) could give back the 19 fF, or the word-line
-       pulse grow by 1.23x; both change the drawn precharge and the timing block, left to the energy work.
+     - A gate capacitor XCN on the timing replica's node N: the word-line pulse and the step about 1.5 times
+       (cells/timing.sp), after decide_mismatch failed (doc/design_notes.md).
      - step bench at the five corners; decide (full deck at the corners, short deck in 40 samples).
-     - Step 11.95 mV (ss_hot) to 18.06 mV (working run): row (10 mV) met, the budget's 15 mV at sf_cold NOT
-       met (13.05 mV), pending (budget_step). Decide: 0 wrong at the five corners (working run); in 40 samples
-       at ss_hot (CI run of f8d87d1) samples 10, 15 and 30 decided 2 or 3 of 6 wrong: decide_mismatch NOT met
-       (doc/design_notes.md).
+     - Before: 11.95 mV at ss_hot, 13.05 mV at sf_cold (budget 15), and 3 of 40 samples wrong (CI run of
+       f8d87d1). With XCN: smallest step 16.7 mV at ss_hot and 17.4 mV at sf_cold, largest 29.5 mV at fs_cold
+       (budget 30); 0 wrong in 40 samples at ss_hot (working runs). The CI run's figures are in the README.
    * - S2
      - The tail current varies 20 to 26 % (sigma) from sample to sample through the bias unit's small area
        (0.375 um2), so the decision time spreads (1.37 to 2.02 ns at ss_hot in 40 samples).
@@ -351,6 +350,114 @@ gates), by hand with single-device runs of the kit's models; no bench was run fo
      - None; counted in the energy work that follows.
      - energy bench.
      - Energy row pending (energy, budget_sa_energy).
+
+Sense amplifier's bias, second round
+------------------------------------
+
+A fresh reading, before it was built, of two changes made against the failing decide_mismatch row: the
+off read gate on GP fed from INB (B1, B2, B10, B11) and XRB 12u instead of 24u (B3 to B9), with
+single-cell runs of the schematic at the corners. The longer word-line pulse (XCN, a size) came after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 20 20 28
+
+   * - #
+     - case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result now
+   * - B1
+     - The proposed fix for the short deck's half-step margin (the off read gate on GP taking its far side from
+       INB, so that both pair gates see BL_C alike) does not remove the shift on the schematic: the off gates
+       couple about 1e-18 F; the shift tracks the fired zero cells.
+     - high
+     - Not built. On the extracted cell about 3 of the 5 mV come from the select row's straps (INB-GN 2.14 fF, no
+       counterpart on GP); a balanced draw of the row is left to the layout's next round. The margin was restored
+       by a longer word-line pulse (XCN in cells/timing.sp).
+     - decide short deck, 40 samples at ss_hot; an edited copy of the extracted netlist with the coupling mirrored.
+     - Mirrored copy: -12.1 / +7.8 mV at T = 1 against -15.2 / +5.0 (nominal devices, ss_hot). With XCN and XRB
+       12u: 0 wrong in 40 samples, least margin 4.64 mV (working run, extracted).
+   * - B2
+     - With the change of B1, BL_C alone carries 5.4 fF more: a stored 0 reads with a 5 % smaller step and a read
+       offset 0.59 mV away from the compute offset that calibration sees.
+     - low
+     - Not applicable: the change of B1 is not built.
+     - column bench reads.
+     - Column bench: see the README (CI run).
+   * - B3
+     - Kickback at SAE on a floating BL_C, with either netlist and either bias current.
+     - low
+     - None needed: 0.4 mV dip, the same in both netlists (single-cell runs).
+     - offset bench (floating inputs).
+     - Nothing to mend.
+   * - B4
+     - Leakage of an off read gate at ff 1.32 V 85 C through a compute (10 to 13 nA).
+     - low
+     - None needed: at most about 0.2 to 0.36 mV over the 1.5 ns the bitlines float, against a step of 20 to 30 mV
+       there.
+     - crossing run at ff 1.0 V 85 C (doc/crossings.md).
+     - Not rerun this round.
+   * - B5
+     - XRB 12u instead of 24u doubles the tail current, but at the count-16 level the tail's drain falls to 49 to
+       57 mV (32 mV at ss 1.0 V -20 C) and the source runs in triode: the count-16 current rises only 1.2 to 1.4
+       times, and the trim's reach over common mode may fall.
+     - high
+     - Tried: XM0 64u and XMS 8u to give the headroom back. It made the extracted cell worse (residual 3.06 mV and
+       drift 3.81 mV at ff_cold, reach 0.45 at sf_cold) and was dropped. Kept: XRB 12u with the 32u tail.
+     - offset bench at the five corners (reach_ratio, residual, trim_drift); residual_offset in 40 samples.
+     - Offset bench, extracted, working runs with XRB 12u: reach 0.71 (ss_hot) and 0.77 (ff_cold) against 0.65 to
+       0.76 with 24u; residual 1.44 mV at ss_hot and ff_cold; trim_reach stays pending. The CI run's figures are in
+       the README.
+   * - B6
+     - Twice the current does not cure the slowest decisions: at ss 1.0 V -20 C and the count-16 level a 5 mV
+       decision takes 2.96 ns (3.34 ns with 24u), past the 2.3 ns SAE window; a late decision leaves the old DEC
+       (R10, now seen).
+     - medium
+     - None more this round: the decide rows at the five corners and in 40 samples at ss_hot pass; the crossing at
+       ss 1.0 V -20 C stays pending (crossings). Candidates: a larger bias unit (S2), a defined DEC for an
+       unresolved step.
+     - decide short deck in 40 samples; offset bench t_decide_ps; crossing runs (make crossings).
+     - Offset bench, extracted, ss_hot: 1.98 / 2.21 ns at counts 0 / 15 (working run; the target of 1.5 ns NOT
+       met). Decide: 0 wrong in 40 samples (working run).
+   * - B7
+     - With twice the current the pair moves toward moderate inversion: the LSB grows about 9 %.
+     - medium
+     - None needed: the LSB stays under the 1.0 mV budget at ss_hot.
+     - offset bench lsb_mv.
+     - 0.64 mV at ss_hot, 0.89 mV at ff_cold (extracted, working runs).
+   * - B8
+     - The static current in reset doubles: about +31 fJ an operation at tt.
+     - low
+     - None in this change; counted in the energy work (issue of the energy row).
+     - energy bench.
+     - Energy row pending.
+   * - B9
+     - Bias start-up and the constant-gm cell at XRB 12u: the current need not follow 1/R exactly near moderate
+       inversion.
+     - low
+     - None needed: VB rises 33 to 42 mV at every corner and the start-up pull-down is driven harder.
+     - bias bench (bias_start, bias_alive).
+     - Start error 0 mV, VB 350 to 401 mV at the five corners (working run, schematic).
+   * - B10
+     - A new INB track beside GP and GN (the change of B1) would couple BL_C unequally into the pair's gates.
+     - medium
+     - Not applicable: the change of B1 is not built.
+     - decide and column benches on the extracted cell.
+     - Not applicable.
+   * - B11
+     - Compute-mode matching of the two sensed bitlines with the change of B1.
+     - none
+     - None.
+     - -
+     - Nothing found.
+   * - B12
+     - Comments and docs of the bias sizes and the input select follow the netlist.
+     - low
+     - Done for the bias sizes (cells/sense_amp.sp); the input select is unchanged.
+     - -
+     - Done.
 
 CI time
 -------

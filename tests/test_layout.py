@@ -248,7 +248,8 @@ def test_sense_amp_gates_follow_the_netlist():
     assert dims.count((0.5, 2.0)) == 16                     # the tail current source
     # the bias resistor: one straight PolyRes body of the netlist's size
     body, = boxes(cell, draw.LAYER["PolyRes"])
-    assert (body[2] - body[0], body[3] - body[1]) == pytest.approx((24.0, 0.5))
+    w, l = (float(v) * 1e6 for v in re.search(r"^XRB .* w=(\S+) l=(\S+)", text, re.M).groups())
+    assert (body[2] - body[0], body[3] - body[1]) == pytest.approx((l, w))
 
 
 def test_trim_row_groups_and_pads():

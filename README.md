@@ -44,9 +44,11 @@ kit's devices, `make design-tables`).
 
 ## Results
 
-The design is not signed off: the last CI run (`.ci/run` on a clean clone, commit f8d87d1, 2026-12-25) failed
-the locked row decide_mismatch in 3 of 40 mismatch samples and had not finished when this table was written.
-The table gives each row's figure from the runs of the present design named beside it. "Extracted" means the
+The design is not signed off. The last CI run on record (`.ci/run` on a clean clone, commit f8d87d1,
+2026-12-25) failed the locked row decide_mismatch in 3 of 40 mismatch samples. The present design mends it
+with a faster sense amplifier (twice the bias current) and a longer word-line pulse (doc/design_notes.md).
+Rows that name the CI run of f8d87d1 are figures of the design before that fix; rows that name working runs
+are of the present design. "Extracted" means the
 sense amplifier and the precharge are the netlists signoff extracted from their layouts (Magic, capacitance
 only), the other leaves schematics with estimated wire loads; "schematic" means every leaf is a schematic.
 
@@ -54,7 +56,7 @@ only), the other leaves schematics with estimated wire loads; "schematic" means 
 |---|---|---|---|---|
 | function_tt, function: whole column errors | 0 | 0 at the five corners (least margin 7.07 mV, ss_hot) | CI of f8d87d1, column bench, extracted | met |
 | decide: wrong decisions, T = 1..15, S = T +- 1 | 0 | 0 at the five corners (least margin 7.04 mV, ss_hot) | CI of f8d87d1, extracted | met |
-| decide_mismatch: wrong decisions, 40 samples at ss_hot | 0 | 2 to 3 wrong in samples 10, 15, 30 | CI of f8d87d1, short deck, extracted | MISSED |
+| decide_mismatch: wrong decisions, 40 samples at ss_hot | 0 | 0 (least margin 4.64 mV); the CI run of f8d87d1, before the fix: 2 to 3 wrong in 3 samples | working run (`signoff sim signoff/macsum.toml decide --corner ss_hot --samples 40`), short deck, extracted | met (working run) |
 | residual_offset: offset after trim, 40 samples at ss_hot | 3 mV | 0.23 to 3.64 mV, 2 of 40 above 3 mV (extracted); 0.64 to 6.52 mV, 12 of 40 above 3 mV (schematic) | CI of f8d87d1; working run | missed, pending |
 | trim_recal, trim_drift_mismatch, 40 samples at ss_hot | 3 mV | 0.33 to 3.52 mV (3 of 40 above 3 mV) and 0.83 to 5.64 mV (extracted) | CI of f8d87d1 | missed, pending |
 | residual_offset_drawn: offset after trim, five corners | 3 mV | 0.55 to 1.14 mV | `signoff run signoff/sense_amp.toml`, extracted | met |
@@ -63,9 +65,9 @@ only), the other leaves schematics with estimated wire loads; "schematic" means 
 | trim_reach (project row) | 0.85 | 0.65 to 0.76 | `signoff run signoff/sense_amp.toml`, extracted | missed, pending |
 | trim_drift (project row) | 3 mV | 0.73 to 1.52 mV | same, extracted | met |
 | bias_start, bias_alive (project rows) | 1 mV, 200 mV | 0 mV; 308 to 366 mV | working run, extracted | met |
-| step: smallest step per count | 10 mV | 11.95 mV (ss_hot) to 18.06 mV | working run, schematic sense amplifier | met |
-| disturb: flipped bits | 0 | 0 | working run, schematic | met |
-| cycle at 1.0 V | 10 ns | 8.96 ns (ss_hot), 7.47 ns (sf_cold) | working run, extracted | met |
+| step: smallest step per count | 10 mV | 16.7 mV (ss_hot), 17.4 mV (sf_cold); largest 29.5 mV (fs_cold) | working runs, extracted | met |
+| disturb: flipped bits | 0 | 0 at fs_cold and ff_cold (1.32 V, -20 C) | working runs | met |
+| cycle at 1.0 V | 10 ns | 8.50 ns (ss_hot), 6.83 ns (sf_cold) | working runs, extracted | met |
 | cycle_drawn (precharge drawn) | 10 ns | 4.14 to 7.30 ns | `signoff run signoff/precharge.toml`, precharge extracted | met on the schematic, pending |
 | energy at tt | 0.5 pJ | 0.960 pJ (first cut) | CI of 4e5148c | missed, pending |
 | model, yield, logic bench, reset test, flow rows | - | not built | - | pending |

@@ -205,19 +205,42 @@ Each was seen on the netlist that signoff extracted from an earlier draft (`sign
 - Fix: a DEC that disagrees with OP and ON at the first look is taken as still resolving (the longer look
   follows); after the longer look it is still a fault. Tested in tests/test_offset.py.
 
-## Wrong decisions in mismatch samples of the whole column (decide_mismatch, open)
+## Wrong decisions in mismatch samples of the whole column (decide_mismatch, fixed on the schematic runs)
 - Seen: the CI run of commit f8d87d1 (`.ci/run` on a clean clone, decide short deck, 40 mismatch samples at
   ss_hot, sense amplifier and precharge extracted): 3 samples of 40 decided wrong. Sample 10 (trim code 7):
   S = T + 1 read as 'not above' at T = 1, 8 and 15; sample 15 (code 63, the end of the trim): S = T - 1 read
-  as 'above' at T = 8 and 15; sample 30 (code 18): S = T + 1 read as 'not above' at T = 8 and 15. The first cut
-  had met this row (0 wrong in 40 samples, least margin 3.52 mV). At the five corners without mismatch the
-  same run decided right (least margin 7.04 mV at ss_hot) and the column bench had no error.
-- Cause: the pre-trim offset's sigma grew from 4.5 to about 6 mV on the schematic (4.38 mV in the 40
-  extracted samples of the same CI run; the latch NMOS's offset is divided less with the pair near weak
-  inversion, the input gates are larger), while the drawn wiring cut the trim's reach from
-  mid code to 18.4 mV at ss_hot, about 3 sigma: sample 15 ran out of codes. Large trimmed offsets come back at
-  high counts (trim_reach 0.65 to 0.76). The larger input also cut the step at ss_hot from 14.8 to about 12 mV
-  (review case S1).
-- Not mended in this stop. Candidates: a larger trim unit or more bits for the drawn wiring, a latch whose
-  offset the first stage divides at the top common mode, and giving back the 19 fF of input load on each
-  sensed bitline.
+  as 'above' at T = 8 and 15; sample 30 (code 18): S = T + 1 read as 'not above' at T = 8 and 15. At the five
+  corners without mismatch the same run decided right (least margin 7.04 mV at ss_hot).
+- Cause 1, the search: sample 10's run folder, rerun with its waveforms, showed SAR steps still unresolved
+  when SAE fell (OP - ON -0.06 V at code 16, 11 mV from the final code): SAE is high about 2.3 ns at ss_hot
+  with the 8 ns bench clock, and the extracted latch took longer in that sample. The output latch then kept the
+  last DEC, so the search ended on code 7 (sample 10) or ran to 63 (sample 15), and every compute carried the
+  code's error.
+- Cause 2, the margin: in the short deck (x = all ones, 16 rows fired in each column) the bitline margin at
+  SAE rise is about -15 / +5 mV for S = T -+ 1 at T = 1, -13 / +7.5 at T = 8 and -10.6 / +9.9 at T = 15
+  (nominal devices, ss_hot), against about -10.7 / +10.1 in the full deck: the S = T + 1 side has half a
+  step, and with cell mismatch 2.6 mV. About 3 of the 5 mV at T = 1 come from the extracted sense amplifier:
+  the off read gate's interleaved straps couple INB (BL_C, which falls one step for each fired zero cell) to
+  GN by 2.14 fF, with no counterpart on GP (an edited copy of the extracted netlist with that capacitance
+  mirrored onto GP gave -12.1 / +7.8 mV). The rest is not located.
+- Fix: (1) the bias resistor XRB 12u instead of 24u (about twice the bias and tail current, cells/sense_amp.sp).
+  With it alone, the same 40 samples (same mismatch draws) decided samples 10 and 15 right (codes 15 and 27);
+  sample 30 still read S = T + 1 wrong at T = 8 and 15 (margins 3.5 mV; an offset source of +1.5 mV after
+  calibration set it right). (2) A gate capacitor XCN on the replica node N (cells/timing.sp): the word-line
+  pulse and the step grow about 1.5 times, the smallest step at ss_hot from 10.8 to 16.7 mV, at sf_cold
+  17.4 mV (budget 15), the largest at fs_cold 29.5 mV (budget 30), swing 0.32 VDD at fs_cold (step bench,
+  working runs). With both: 0 wrong in 40 samples at ss_hot, least margin 4.64 mV, codes 14 to 44; 0 wrong
+  at ss_hot without mismatch, least margin 10.81 mV (`signoff sim signoff/macsum.toml decide --corner ss_hot
+  --samples 40`, working run, extracted sense amplifier and precharge). Adding XCN reorders the kit's
+  mismatch draws, so these 40 samples are not the CI run's.
+  XCN with XRB kept at 24u was not enough: of the first 7 samples of the same run, sample 3 decided one
+  wrong and 5 ended the search on code 15 (001111, the pattern of unresolved steps); the run was stopped
+  there.
+- Tried and dropped: (a) the off gate on GP with its far side on INB instead of VDD, so that both pair gates
+  see BL_C alike: on the schematic the off gates couple nothing (review B1), the drawn coupling is in the
+  straps and a new INB track would add more (B10), and reads would lose 5 % of a stored 0's step (B2); the
+  mirrored-capacitance run above is the measure of what a balanced draw of the select row would give, left
+  for the layout's next round. (b) The tail source and switch twice as wide (XM0 64u, XMS 8u), against the
+  headroom lost at count 16 with the doubled current (review B5): on the extracted sense amplifier the
+  residual at ff_cold rose to 3.06 mV and the drift to 3.81 mV (rows 3 mV), the reach at sf_cold fell to 0.45
+  (offset bench, five corners, working run); with the narrower tail kept, ff_cold gives 1.44 and 1.81 mV.

@@ -13,8 +13,9 @@ ngspice 45, one thread a run, unless it says "extracted".
 - First stage: NMOS pair 16u/0.18u on a tail current source (32u/0.5u, gate at VB) under a 4u SAE switch. The
   switch sits between the pair's source S and the source's drain, so the current source keeps its gate at VB
   through reset. A trickle device (0.4u/0.5u, gate at VB) keeps S near its working level while SAE is low.
-- Bias: a constant-gm cell (a diode unit of the tail and eight units over a 0.5u x 24u rhigh resistor, a 1:1
-  PMOS mirror) sets about 1 uA, nearly independent of the supply; a start-up branch pulls the mirror on while
+- Bias: a constant-gm cell (a diode unit of the tail and eight units over a 0.5u x 12u rhigh resistor, a 1:1
+  PMOS mirror) sets about 2 uA, nearly independent of the supply (24u and 1 uA until the decide_mismatch fix
+  in doc/design_notes.md; the tables below are of the 24u cell); a start-up branch pulls the mirror on while
   VB is low and turns off once it is up. VB is decoupled by a 4u x 4u gate.
 - Latch: cross-coupled NMOS 1.5u/0.5u from the integration nodes XP, XN; cross-coupled PMOS 0.7u/0.2u; four
   reset PMOS.
