@@ -378,7 +378,7 @@ single-cell runs of the schematic at the corners. The longer word-line pulse (XC
        by a longer word-line pulse (XCN in cells/timing.sp).
      - decide short deck, 40 samples at ss_hot; an edited copy of the extracted netlist with the coupling mirrored.
      - Mirrored copy: -12.1 / +7.8 mV at T = 1 against -15.2 / +5.0 (nominal devices, ss_hot). With XCN and XRB
-       12u: 0 wrong in 40 samples, least margin 4.64 mV (working run, extracted).
+       12u: 0 wrong in 40 samples, least margin 4.64 mV (CI run of d3b5aa9, extracted).
    * - B2
      - With the change of B1, BL_C alone carries 5.4 fF more: a stored 0 reads with a 5 % smaller step and a read
        offset 0.59 mV away from the compute offset that calibration sees.
@@ -407,9 +407,9 @@ single-cell runs of the schematic at the corners. The longer word-line pulse (XC
      - Tried: XM0 64u and XMS 8u to give the headroom back. It made the extracted cell worse (residual 3.06 mV and
        drift 3.81 mV at ff_cold, reach 0.45 at sf_cold) and was dropped. Kept: XRB 12u with the 32u tail.
      - offset bench at the five corners (reach_ratio, residual, trim_drift); residual_offset in 40 samples.
-     - Offset bench, extracted, working runs with XRB 12u: reach 0.71 (ss_hot) and 0.77 (ff_cold) against 0.65 to
-       0.76 with 24u; residual 1.44 mV at ss_hot and ff_cold; trim_reach stays pending. The CI run's figures are in
-       the README.
+     - CI run of d3b5aa9 (offset bench, extracted): reach ratio 0.558 (sf_cold) to 0.772 (ff_cold), against
+       0.65 to 0.76 with 24u: at sf_cold it fell, as the case expected; trim_reach stays pending. Residual at
+       the corners 0.69 to 1.44 mV, drift 0.94 to 2.19 mV (rows met).
    * - B6
      - Twice the current does not cure the slowest decisions: at ss 1.0 V -20 C and the count-16 level a 5 mV
        decision takes 2.96 ns (3.34 ns with 24u), past the 2.3 ns SAE window; a late decision leaves the old DEC
@@ -419,14 +419,14 @@ single-cell runs of the schematic at the corners. The longer word-line pulse (XC
        ss 1.0 V -20 C stays pending (crossings). Candidates: a larger bias unit (S2), a defined DEC for an
        unresolved step.
      - decide short deck in 40 samples; offset bench t_decide_ps; crossing runs (make crossings).
-     - Offset bench, extracted, ss_hot: 1.98 / 2.21 ns at counts 0 / 15 (working run; the target of 1.5 ns NOT
-       met). Decide: 0 wrong in 40 samples (working run).
+     - Offset bench, extracted, ss_hot: 1.98 / 2.21 ns at counts 0 / 15 (CI run of d3b5aa9; the target of 1.5
+       ns NOT met). Decide: 0 wrong in 40 samples (same run).
    * - B7
      - With twice the current the pair moves toward moderate inversion: the LSB grows about 9 %.
      - medium
      - None needed: the LSB stays under the 1.0 mV budget at ss_hot.
      - offset bench lsb_mv.
-     - 0.64 mV at ss_hot, 0.89 mV at ff_cold (extracted, working runs).
+     - 0.64 mV at ss_hot, 0.89 mV at ff_cold (offset bench, extracted, CI run of d3b5aa9).
    * - B8
      - The static current in reset doubles: about +31 fJ an operation at tt.
      - low
@@ -462,32 +462,49 @@ single-cell runs of the schematic at the corners. The longer word-line pulse (XC
 CI time
 -------
 
-From the clean-clone CI run of ``.ci/run`` on commit f8d87d1 (2026-12-25, 8 cores, ``signoff run`` with its
-default workers), which had not finished when this was written: each run's time from its run folder's first
-file to its last, for the benches that had run. The steps before ``signoff run`` (packages, generated files,
-logic build and tests, Python tests, the layouts drawn with the kit's KLayout LVS and DRC and the own rule
-check) took about 8 minutes.
+From the clean-clone CI run of ``.ci/run`` on commit d3b5aa9 (2026-12-25, 8 cores, ``signoff run`` with its
+default workers; 64.5 minutes in all, against the plan's 45): each run's time from its run folder's first file
+to its last. ``signoff run`` on signoff/macsum.toml took 55.6 minutes (54.5 of them its spec check),
+signoff/precharge.toml 0.8 and signoff/sense_amp.toml 6.3; the steps before them (packages, generated files,
+logic build and tests, Python tests, the layouts with the kit's KLayout LVS and DRC and the own rule check)
+took about 2 minutes. The open item stands in signoff/pending (budget_ci).
 
 .. list-table::
    :header-rows: 1
 
-   * - bench
+   * - configuration, bench
      - runs
      - time a run
      - CPU-minutes, all runs
-   * - column (extracted sense amplifier and precharge)
-     - 5 corners
-     - 8.8 to 9.9 min
-     - 46.8
-   * - decide (full deck at the corners, short deck for the samples)
+   * - macsum, offset (extracted sense amplifier)
      - 5 corners + 40 samples at ss_hot
-     - 2.1 to 4.8 min
-     - 124.6
-   * - offset (extracted sense amplifier)
-     - 16 of 45 runs done
-     - 5.1 to 11.3 min
-     - 139.8 so far
+     - 4.4 to 7.1 min
+     - 220.5
+   * - macsum, decide (full deck at the corners, short deck for the samples)
+     - 5 corners + 40 samples at ss_hot
+     - 2.6 to 5.3 min
+     - 136.7
+   * - macsum, column (extracted sense amplifier and precharge)
+     - 5 corners
+     - 9.5 to 10.6 min
+     - 49.6
+   * - macsum, step
+     - 5 corners
+     - 3.3 to 4.6 min
+     - 19.8
+   * - macsum, disturb, cycle, energy, bias
+     - 5, 5, 1 and 5 runs
+     - 0.2 to 1.5 min
+     - 11.6
+   * - sense_amp, offset
+     - 5 corners
+     - 5.1 to 6.3 min
+     - 28.5
+   * - precharge, cycle
+     - 5 corners
+     - 0.6 to 0.7 min
+     - 3.2
 
-The offset bench on the extracted sense amplifier takes about twice as long a run as on the schematic (more
-slow decisions at ss_hot); the whole run will exceed the plan's 45 minutes. The precharge's and the sense
-amplifier's own configurations took 2 and 25.5 minutes in working runs (DRC about 9 minutes of the latter).
+The previous CI run (commit f8d87d1) took 111 minutes and failed; its offset bench took 453 CPU-minutes. The
+offset bench now searches with 0.125 mV steps, and on a mismatch sample reads only the rows judged on samples
+(pre-trim offset, residual, drift, recalibration), which halved it.

@@ -44,33 +44,35 @@ kit's devices, `make design-tables`).
 
 ## Results
 
-The design is not signed off. The last CI run on record (`.ci/run` on a clean clone, commit f8d87d1,
-2026-12-25) failed the locked row decide_mismatch in 3 of 40 mismatch samples. The present design mends it
-with a faster sense amplifier (twice the bias current) and a longer word-line pulse (doc/design_notes.md).
-Rows that name the CI run of f8d87d1 are figures of the design before that fix; rows that name working runs
-are of the present design. "Extracted" means the
-sense amplifier and the precharge are the netlists signoff extracted from their layouts (Magic, capacitance
-only), the other leaves schematics with estimated wire loads; "schematic" means every leaf is a schematic.
+The design is not signed off: `signoff run` ends SIGNOFF OPEN on signoff/macsum.toml and
+signoff/precharge.toml (every failing item stands in signoff/pending) and SIGNOFF PASS on
+signoff/sense_amp.toml. The figures below are from one CI run: `.ci/run` on a clean clone of commit d3b5aa9,
+2026-12-25, 8 cores, 64.5 minutes in all. "Extracted" means the sense amplifier and the precharge are the
+netlists signoff extracted from their layouts (Magic, capacitance only), the other leaves schematics with
+estimated wire loads; "schematic" means every leaf is a schematic.
 
-| Row | Limit | Figure | Run | Status |
+| Row | Limit | Figure | Bench, views | Status |
 |---|---|---|---|---|
-| function_tt, function: whole column errors | 0 | 0 at the five corners (least margin 7.07 mV, ss_hot) | CI of f8d87d1, column bench, extracted | met |
-| decide: wrong decisions, T = 1..15, S = T +- 1 | 0 | 0 at the five corners (least margin 7.04 mV, ss_hot) | CI of f8d87d1, extracted | met |
-| decide_mismatch: wrong decisions, 40 samples at ss_hot | 0 | 0 (least margin 4.64 mV); the CI run of f8d87d1, before the fix: 2 to 3 wrong in 3 samples | working run (`signoff sim signoff/macsum.toml decide --corner ss_hot --samples 40`), short deck, extracted | met (working run) |
-| residual_offset: offset after trim, 40 samples at ss_hot | 3 mV | 0.23 to 3.64 mV, 2 of 40 above 3 mV (extracted); 0.64 to 6.52 mV, 12 of 40 above 3 mV (schematic) | CI of f8d87d1; working run | missed, pending |
-| trim_recal, trim_drift_mismatch, 40 samples at ss_hot | 3 mV | 0.33 to 3.52 mV (3 of 40 above 3 mV) and 0.83 to 5.64 mV (extracted) | CI of f8d87d1 | missed, pending |
-| residual_offset_drawn: offset after trim, five corners | 3 mV | 0.55 to 1.14 mV | `signoff run signoff/sense_amp.toml`, extracted | met |
-| pretrim_sigma (reported) | - | 4.38 mV in 40 samples (extracted); 6.07 mV in 40 (schematic) | CI of f8d87d1; working run | reported |
-| trim_range, goal trim_cover_sigmas | 4 sigma | 22.1 mV at sf_cold: 3.63 sigma (schematic); 15.7 mV extracted | working runs | missed, pending |
-| trim_reach (project row) | 0.85 | 0.65 to 0.76 | `signoff run signoff/sense_amp.toml`, extracted | missed, pending |
-| trim_drift (project row) | 3 mV | 0.73 to 1.52 mV | same, extracted | met |
-| bias_start, bias_alive (project rows) | 1 mV, 200 mV | 0 mV; 308 to 366 mV | working run, extracted | met |
-| step: smallest step per count | 10 mV | 16.7 mV (ss_hot), 17.4 mV (sf_cold); largest 29.5 mV (fs_cold) | working runs, extracted | met |
-| disturb: flipped bits | 0 | 0 at fs_cold and ff_cold (1.32 V, -20 C) | working runs | met |
-| cycle at 1.0 V | 10 ns | 8.50 ns (ss_hot), 6.83 ns (sf_cold) | working runs, extracted | met |
-| cycle_drawn (precharge drawn) | 10 ns | 4.14 to 7.30 ns | `signoff run signoff/precharge.toml`, precharge extracted | met on the schematic, pending |
-| energy at tt | 0.5 pJ | 0.960 pJ (first cut) | CI of 4e5148c | missed, pending |
+| function_tt, function: whole column errors | 0 | 0 at the five corners (least margin 10.84 mV, ss_hot) | column, extracted | met |
+| decide: wrong decisions, T = 1..15, S = T +- 1 | 0 | 0 at the five corners (least margin 10.81 mV, ss_hot) | decide full deck, extracted | met |
+| decide_mismatch: wrong decisions, 40 samples at ss_hot | 0 | 0 in every sample (least margin 4.64 mV, trim codes 14 to 44) | decide short deck, extracted | met |
+| residual_offset: offset after trim, 40 samples at ss_hot | 3 mV | 0.56 to 4.31 mV, 7 of 40 above 3 mV | offset, extracted | missed, pending |
+| pretrim_sigma (reported) | - | 5.06 mV in 40 samples at ss_hot | offset, extracted | reported |
+| trim_recal, trim_drift_mismatch, 40 samples at ss_hot | 3 mV | 0.56 to 4.56 mV (7 above 3 mV); 0.44 to 7.56 mV (24 above) | offset, extracted | missed, pending |
+| residual_offset_drawn: offset after trim, five corners | 3 mV | 0.69 to 1.44 mV | signoff/sense_amp.toml, offset, extracted | met |
+| trim_range (stretch), goal trim_cover_sigmas | 4 sigma | least reach 17.5 mV at sf_cold: 3.46 sigma | offset, extracted | goal missed, pending |
+| trim_reach (project row) | 0.85 | 0.558 (sf_cold) to 0.772 (ff_cold) | offset, extracted | missed, pending |
+| trim_drift (project row) | 3 mV | 0.94 to 2.19 mV | offset, extracted | met |
+| bias_start, bias_alive (project rows) | 1 mV, 200 mV | 0 mV; 350 to 401 mV | bias, extracted | met |
+| step: smallest step per count | 10 mV | 16.74 mV (ss_hot) to 25.67 mV; largest step 30.09 mV (ff_cold) | step, extracted sense amplifier and precharge | met |
+| disturb: flipped bits | 0 | 0 at the five corners | disturb | met |
+| cycle at 1.0 V | 10 ns | 5.09 to 8.50 ns (ss_hot) | cycle, extracted | met |
+| cycle_drawn (precharge drawn) | 10 ns | 5.09 to 8.50 ns | signoff/precharge.toml, precharge extracted | met on the schematic, pending |
+| energy at tt, worst pattern | 0.5 pJ | 1.152 pJ (word lines 449, timing 359, sense amplifier 239, precharge 104 fJ); 0.991 pJ averaged over random patterns | energy, extracted | missed, pending |
 | model, yield, logic bench, reset test, flow rows | - | not built | - | pending |
+
+The sense amplifier decides 5 mV beyond its trimmed offset in 1.98 ns (count 0) and 2.21 ns (count 15) at
+ss_hot (offset bench, extracted, same run), against the plan's 1.5 ns.
 
 Every open item, with its reason and figure, is in signoff/pending; doc/design_review.rst gives every review
 case and the run that covers it; doc/design_notes.md each design failure met.

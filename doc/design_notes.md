@@ -236,6 +236,12 @@ Each was seen on the netlist that signoff extracted from an earlier draft (`sign
   XCN with XRB kept at 24u was not enough: of the first 7 samples of the same run, sample 3 decided one
   wrong and 5 ended the search on code 15 (001111, the pattern of unresolved steps); the run was stopped
   there.
+- Cost, in the CI run of d3b5aa9 (extracted sense amplifier, 40 samples at ss_hot): the pre-trim sigma rose
+  from 4.38 to 5.06 mV and the residual after the search from 0.23-3.64 mV (2 samples above 3 mV) to
+  0.56-4.31 mV (7 above); the least reach from mid code is 17.5 mV at sf_cold (3.46 sigma). Energy at tt is
+  1.152 pJ (sense amplifier 239 fJ, precharge 104 fJ). Those rows were open before and stay in
+  signoff/pending with these figures. The decision at ss_hot, 5 mV beyond the offset, takes 1.98 ns (count 0)
+  and 2.21 ns (count 15) on the extracted cell, against the 1.5 ns target.
 - Tried and dropped: (a) the off gate on GP with its far side on INB instead of VDD, so that both pair gates
   see BL_C alike: on the schematic the off gates couple nothing (review B1), the drawn coupling is in the
   straps and a new INB track would add more (B10), and reads would lose 5 % of a stored 0's step (B2); the
