@@ -27,8 +27,8 @@ XTBN INB RD GN VSS sg13_lv_nmos w=3u l=0.13u ng=3 as=0.72p ad=0.72p ps=5.44u pd=
 XTBP INB RDB GN VDD sg13_lv_pmos w=6u l=0.13u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
 
 * ---- bias: constant-gm cell, I = n UT ln(8) / R
-* I ~ 1/R: about 1.4 uA at sf_cold, 2 uA at ss_hot and tt, 2.8 uA at ff 1.0 V 85 C (twice the 24u resistor's);
-* supply current in reset 4.3 (sf_cold) to 8.1 uA (ff_cold), bias bench, schematic
+* I ~ 1/R: about twice the 24u resistor's 0.7 to 1.4 uA; supply current in reset 4.3 (sf_cold) to 8.1 uA
+* (ff_cold), bias bench, extracted
 * unit device of the tail mirror; L = 0.5u as the tail
 XBA VB VB VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 * eight units (K = 8) over the resistor
@@ -52,7 +52,7 @@ XM1 XP GP S VSS sg13_lv_nmos w=16u l=0.18u ng=16 as=3.34p ad=3.04p ps=24.68u pd=
 XM2 XN GN S VSS sg13_lv_nmos w=16u l=0.18u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
 * tail switch on the source: 4u, about 40 mV at 80 uA, so the current source keeps the headroom
 XMS S SAE D0 VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-* tail current source: 43 units, about 60 to 120 uA over the corners; W/L 64 for a low saturation voltage
+* tail current source: 43 units, about twice the 24u bias's 31 to 61 uA; W/L 64 for a low saturation voltage
 XM0 D0 VB VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 * trickle: about half a unit, keeps S near its working level in reset (smaller step and kickback at SAE)
 XMK S VB VSS VSS sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u

@@ -53,8 +53,8 @@ XPW6 PNW WRB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd
 XPN N CK2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XR1 N VDD NS VSS sg13_lv_nmos w=0.15u l=1.5u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XNE NS ENN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-* N's load: gate 0.3u x 0.6u (about 1 fF), pulse about 1.5x: smallest step 17.4 mV at sf_cold, largest
-* 29.5 mV at fs_cold (step bench, schematic; 13.1 and 10.8 mV at sf_cold and ss_hot without it)
+* N's load: gate 0.3u x 0.6u (about 1 fF), pulse about 1.5x: smallest step 16.7 mV (ss_hot), largest 30.1 mV
+* (ff_cold); step bench, extracted sense amplifier; 13.1 and 10.8 mV at sf_cold and ss_hot without it
 XCN VSS N VSS VSS sg13_lv_nmos w=0.3u l=0.6u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 * write replica node NW: two access-device copies against one pull-up copy (gate at VSS), 30 fF MIM
 * (4.5 x 4.5 um at 1.5 fF/um2)

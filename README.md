@@ -65,7 +65,7 @@ estimated wire loads; "schematic" means every leaf is a schematic.
 | trim_drift (project row) | 3 mV | 0.94 to 2.19 mV | offset, extracted | met |
 | bias_start, bias_alive (project rows) | 1 mV, 200 mV | 0 mV; 350 to 401 mV | bias, extracted | met |
 | step: smallest step per count | 10 mV | 16.74 mV (ss_hot) to 25.67 mV; largest step 30.09 mV (ff_cold) | step, extracted sense amplifier and precharge | met |
-| disturb: flipped bits | 0 | 0 at the five corners | disturb | met |
+| disturb: flipped bits | 0 | 0 at the five corners | disturb, extracted sense amplifier and precharge | met |
 | cycle at 1.0 V | 10 ns | 5.09 to 8.50 ns (ss_hot) | cycle, extracted | met |
 | cycle_drawn (precharge drawn) | 10 ns | 5.09 to 8.50 ns | signoff/precharge.toml, precharge extracted | met on the schematic, pending |
 | energy at tt, worst pattern | 0.5 pJ | 1.152 pJ (word lines 449, timing 359, sense amplifier 239, precharge 104 fJ); 0.991 pJ averaged over random patterns | energy, extracted | missed, pending |

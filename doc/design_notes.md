@@ -205,7 +205,7 @@ Each was seen on the netlist that signoff extracted from an earlier draft (`sign
 - Fix: a DEC that disagrees with OP and ON at the first look is taken as still resolving (the longer look
   follows); after the longer look it is still a fault. Tested in tests/test_offset.py.
 
-## Wrong decisions in mismatch samples of the whole column (decide_mismatch, fixed on the schematic runs)
+## Wrong decisions in mismatch samples of the whole column (decide_mismatch, met in the CI run of d3b5aa9)
 - Seen: the CI run of commit f8d87d1 (`.ci/run` on a clean clone, decide short deck, 40 mismatch samples at
   ss_hot, sense amplifier and precharge extracted): 3 samples of 40 decided wrong. Sample 10 (trim code 7):
   S = T + 1 read as 'not above' at T = 1, 8 and 15; sample 15 (code 63, the end of the trim): S = T - 1 read
@@ -218,18 +218,21 @@ Each was seen on the netlist that signoff extracted from an earlier draft (`sign
   code's error.
 - Cause 2, the margin: in the short deck (x = all ones, 16 rows fired in each column) the bitline margin at
   SAE rise is about -15 / +5 mV for S = T -+ 1 at T = 1, -13 / +7.5 at T = 8 and -10.6 / +9.9 at T = 15
-  (nominal devices, ss_hot), against about -10.7 / +10.1 in the full deck: the S = T + 1 side has half a
+  (nominal devices, ss_hot; the short deck run by hand in a copy of a sample's run folder, extracted sense
+  amplifier and precharge), against about -10.7 / +10.1 in the full deck: the S = T + 1 side has half a
   step, and with cell mismatch 2.6 mV. About 3 of the 5 mV at T = 1 come from the extracted sense amplifier:
   the off read gate's interleaved straps couple INB (BL_C, which falls one step for each fired zero cell) to
   GN by 2.14 fF, with no counterpart on GP (an edited copy of the extracted netlist with that capacitance
   mirrored onto GP gave -12.1 / +7.8 mV). The rest is not located.
 - Fix: (1) the bias resistor XRB 12u instead of 24u (about twice the bias and tail current, cells/sense_amp.sp).
-  With it alone, the same 40 samples (same mismatch draws) decided samples 10 and 15 right (codes 15 and 27);
+  With it alone (decide, 40 samples at ss_hot, working run, extracted sense amplifier and precharge), the
+  same 40 samples (same mismatch draws) decided samples 10 and 15 right (codes 15 and 27);
   sample 30 still read S = T + 1 wrong at T = 8 and 15 (margins 3.5 mV; an offset source of +1.5 mV after
   calibration set it right). (2) A gate capacitor XCN on the replica node N (cells/timing.sp): the word-line
   pulse and the step grow about 1.5 times, the smallest step at ss_hot from 10.8 to 16.7 mV, at sf_cold
   17.4 mV (budget 15), the largest at fs_cold 29.5 mV (budget 30), swing 0.32 VDD at fs_cold (step bench,
-  working runs). With both: 0 wrong in 40 samples at ss_hot, least margin 4.64 mV, codes 14 to 44; 0 wrong
+  working runs, extracted sense amplifier and precharge; the CI run of d3b5aa9 gives the same and, at
+  ff_cold, a largest step of 30.09 mV). With both: 0 wrong in 40 samples at ss_hot, least margin 4.64 mV, codes 14 to 44; 0 wrong
   at ss_hot without mismatch, least margin 10.81 mV (`signoff sim signoff/macsum.toml decide --corner ss_hot
   --samples 40`, working run, extracted sense amplifier and precharge). Adding XCN reorders the kit's
   mismatch draws, so these 40 samples are not the CI run's.
