@@ -3,7 +3,7 @@
 * run by `make flow-vdd` (mk/flow.mk) with $PDK_ROOT, $VDD and $TEMP replaced, at ss 1.08 V 125 C (the slow
 * Liberty's point) and at ss 1.0 V 125, 85 and -20 C. One path like the flow's worst: a kit buffer's clock
 * edge, a flip-flop's CLK to Q, three buf_1 stages at fanout 8 and four gates at fanout 4.
-* Figure: t_path_ns (CLK 50 % to the last stage's 50 %, the slower of its rise and fall).
+* Figure: t_path_ns (the clock source's 50 % to the last stage's 50 %, the slower of its rise and fall).
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -70,8 +70,8 @@ Xm4d m4d g4 vdd 0 sg13g2_inv_1
 
 .tran 5p 25n
 * clock rises at 11 and 21 ns: the path's end falls at one and rises at the other
-.meas tran ta trig v(clk) val={vdd/2} td=10n rise=1 targ v(g4) val={vdd/2} td=11n cross=1
-.meas tran tb trig v(clk) val={vdd/2} td=20n rise=1 targ v(g4) val={vdd/2} td=21n cross=1
+.meas tran ta trig v(clks) val={vdd/2} td=10n rise=1 targ v(g4) val={vdd/2} td=11n cross=1
+.meas tran tb trig v(clks) val={vdd/2} td=20n rise=1 targ v(g4) val={vdd/2} td=21n cross=1
 .meas tran t_path_ns param='1e9 * max(ta, tb)'
 
 .end

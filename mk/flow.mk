@@ -3,16 +3,20 @@
 #                  an empty build/flow, then the slack at the slow and fast Liberty (5 % derate) and the
 #                  routing violations; about 2 minutes on 2 cores
 #   make flow-vdd  outside CI, recorded in doc/flow.md: a path of kit cells in ngspice (flow/logic_vdd.sp)
-#                  at ss 1.08 V 125 C and at ss 1.0 V 125, 85 and -20 C; then the setup slack of the
+#                  at ss 1.08 V 125 C and at ss 1.0 V 125, 85 and -20 C, and the same path in OpenSTA at the
+#                  slow Liberty (flow/logic_vdd.v, flow/logic_vdd.tcl); then the setup slack of the
 #                  routed design in build/flow (`make flow` first) at the slow Liberty with the late derate
-#                  times FLOW_VDD_SCALE (flow/slack_vdd.tcl)
+#                  times each of FLOW_VDD_SCALES (flow/slack_vdd.tcl)
 
 FLOW_VDD        := build/flow_vdd
 FLOW_VDD_POINTS := 1.08:125 1.0:125 1.0:85 1.0:-20
-# slowest 1.0 V path over the 1.08 V, 125 C one: 2.7182 / 2.1013 ns (make flow-vdd, 2026-12-25)
-FLOW_VDD_SCALE  ?= 1.294
+# delay scales from the run of 2026-12-25 (make flow-vdd): the slowest 1.0 V path (ss, -20 C) over the
+# same path in ngspice at ss 1.08 V 125 C (2.8408 / 2.1992 ns), and over the slow Liberty's (/ 1.9712 ns)
+FLOW_VDD_SCALES ?= 1.292 1.441
 FLOW_RESULTS    := build/flow/results/ihp-sg13g2/macsum_ctrl/base
+FLOW_SLOW_LIB   := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 OPENROAD        ?= openroad
+STA             ?= sta
 
 .PHONY: flow flow-vdd
 
@@ -33,10 +37,14 @@ flow-vdd:
 	  r=$$(grep -aE '^t_path_ns += +[0-9.e+-]+$$' $(FLOW_VDD)/$$n.log | awk '{print $$3}'); \
 	  [ -n "$$r" ] || { echo "flow-vdd: no t_path_ns in $(FLOW_VDD)/$$n.log"; exit 1; }; \
 	  echo "ss $$v V $$t C: t_path_ns = $$r"; done
-	@FLOW_RESULTS=$(FLOW_RESULTS) VDD_SCALE=$(FLOW_VDD_SCALE) \
-	  SLOW_LIB=$(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib \
-	  $(OPENROAD) -no_init -exit -threads 1 flow/slack_vdd.tcl > $(FLOW_VDD)/slack_vdd.log 2>&1 \
-	  || { tail -n 20 $(FLOW_VDD)/slack_vdd.log; exit 1; }
-	@grep -E '^setup_scaled_ns = -?[0-9.]+$$' $(FLOW_VDD)/slack_vdd.log \
-	  || { echo "flow-vdd: no setup_scaled_ns in $(FLOW_VDD)/slack_vdd.log"; exit 1; }
-	@echo "(late derate 1.05 x $(FLOW_VDD_SCALE))"
+	@SLOW_LIB=$(FLOW_SLOW_LIB) $(STA) -no_init -exit flow/logic_vdd.tcl > $(FLOW_VDD)/logic_vdd_sta.log 2>&1 \
+	  || { tail -n 20 $(FLOW_VDD)/logic_vdd_sta.log; exit 1; }
+	@grep -E '^t_path_liberty_ns = [0-9.]+$$' $(FLOW_VDD)/logic_vdd_sta.log \
+	  || { echo "flow-vdd: no t_path_liberty_ns in $(FLOW_VDD)/logic_vdd_sta.log"; exit 1; }
+	@set -e; for s in $(FLOW_VDD_SCALES); do \
+	  FLOW_RESULTS=$(FLOW_RESULTS) VDD_SCALE=$$s SLOW_LIB=$(FLOW_SLOW_LIB) \
+	    $(OPENROAD) -no_init -exit -threads 1 flow/slack_vdd.tcl > $(FLOW_VDD)/slack_vdd_$$s.log 2>&1 \
+	    || { tail -n 20 $(FLOW_VDD)/slack_vdd_$$s.log; exit 1; }; \
+	  r=$$(grep -E '^setup_scaled_ns = -?[0-9.]+$$' $(FLOW_VDD)/slack_vdd_$$s.log) \
+	    || { echo "flow-vdd: no setup_scaled_ns in $(FLOW_VDD)/slack_vdd_$$s.log"; exit 1; }; \
+	  echo "late derate 1.05 x $$s: $$r"; done

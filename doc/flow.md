@@ -15,7 +15,7 @@ The logic (`rtl/ctrl.sv`, top `macsum_ctrl`, with `rtl/calib.sv`) goes through t
 
 Files in `flow/`: `config.mk` (the design's settings), `constraint.sdc`, `make_tracks.tcl`, `fastroute.tcl`,
 `slack.tcl` (slack per corner, run by the flow's final step), `run.py`, and for the 1.0 V estimate
-`logic_vdd.sp` and `slack_vdd.tcl`.
+`logic_vdd.sp`, `logic_vdd.v`, `logic_vdd.tcl` and `slack_vdd.tcl`.
 
 ## Settings
 
@@ -80,19 +80,30 @@ constrained to half a period against clk fall. Neither kind of path can leave 5 
 
 What 1.0 V leaves, estimated with `make flow-vdd` (2026-12-25):
 - ngspice times a path of kit cells (`flow/logic_vdd.sp`, the kit's transistor netlists with no wires): a
-  flip-flop's CLK to Q, three buf_1 stages at fanout 8, then xor2, nand2, nand4 and a221oi at fanout 4.
-  - At ss 1.08 V, 125 C it takes 2.101 ns. OpenSTA with the slow Liberty gives 1.971 ns for the same path.
-    That is a hand run; its files are not committed.
-  - At ss 1.0 V it takes 2.539 ns at 125 C, 2.594 ns at 85 C and 2.718 ns at -20 C. At 1.0 V the path is
-    slowest cold.
-  - The worst ratio is 2.718 / 2.101 = 1.294.
-- OpenSTA then times the routed design at the slow Liberty with a late derate of 1.05 x 1.294
+  clock buffer, a flip-flop's CLK to Q, three buf_1 stages at fanout 8, then xor2, nand2, nand4 and a221oi at
+  fanout 4. OpenSTA times the same path at the slow Liberty (`flow/logic_vdd.v`, `flow/logic_vdd.tcl`).
+
+  | where | path |
+  |---|---|
+  | slow Liberty (1.08 V, 125 C), OpenSTA | 1.971 ns |
+  | ss 1.08 V 125 C, ngspice | 2.199 ns |
+  | ss 1.0 V 125 C, ngspice | 2.654 ns |
+  | ss 1.0 V 85 C, ngspice | 2.711 ns |
+  | ss 1.0 V -20 C, ngspice | 2.841 ns |
+
+  - At 1.0 V the path is slowest cold.
+  - At the same point, ngspice is 11.6 % slower than the Liberty on this path.
+- Two scales follow from these runs:
+  - 1.292 is the slowest 1.0 V path over the ngspice path at 1.08 V, 125 C (supply and temperature alone).
+  - 1.441 is the same path over the Liberty's. It also covers the gap between ngspice and the Liberty.
+- OpenSTA then times the routed design at the slow Liberty with a late derate of 1.05 times each scale
   (`flow/slack_vdd.tcl`).
-  - The setup slack is 2.41 ns, on the path x[7] to c_hi[1] (popcount and max).
-  - The clock's capture side keeps the early derate of 0.95, so this errs on the slow side.
-  - With the derate at 1.0 the same script gives back the flow's 3.1925 ns.
-- So at 1.0 V the logic keeps about 2.4 ns of setup margin by this estimate. If every delay doubled, the slack
-  would fall to -0.77 ns.
+  - At 1.292 the setup slack is 2.41 ns. At 1.441 it is 1.74 ns.
+  - Both are on the path x[7] to c_hi[1] (popcount and max, one cycle after the host's 2 ns).
+  - The capture clock keeps the early derate of 0.95, so both figures err on the slow side.
+  - With a scale of 1.0 the same script gives back the flow's 3.1925 ns.
+- So, by this estimate, the logic keeps 1.7 to 2.4 ns of setup margin at 1.0 V. If every delay doubled
+  (scale 2.0, a hand run of the same script), the slack would be -0.77 ns.
 - Hold at 1.0 V was not estimated: cells are slower on both sides of each hold check. The fast Liberty's
   0.11 ns is the flow's hold figure.
 
@@ -102,8 +113,12 @@ What 1.0 V leaves, estimated with `make flow-vdd` (2026-12-25):
   sg13g2_minimal.lydrc) was run once by hand on the routed GDS. It found 15 errors, every one a density or
   coverage rule over the whole block: AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k,
   TM1.c/d, TM2.c/d. It found no width, spacing or enclosure error.
-- With the flow's density fill (USE_FILL = 1), 11 remain: the Activ, GatPoly and Metal1 to Metal3 rules. These
-  rules hold for a chip, and fill for them comes when the block is placed. Neither run is part of the bench.
-- The flow's LVS (`make lvs`) fails as installed and was not run.
+- With the flow's density fill (USE_FILL = 1), 11 remain:
+  - AFil.g/g1, AFil.g2/g3 and GFil.g;
+  - M1.j/k to M5.j/k;
+  - M1Fil.h/k to M3Fil.h/k.
+- These rules hold for a chip, and fill for them comes when the block is placed. Neither run is part of the
+  bench.
+- The flow's LVS (`make lvs`) was not run; as installed here it is known to fail.
 - signoff does not time this block itself (configuration of kind models). The slack figures are the flow's
   OpenSTA.
