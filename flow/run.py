@@ -167,10 +167,10 @@ def run_flow(root, work):
         try:
             rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, timeout=FLOW_TIMEOUT_S).returncode
         except subprocess.TimeoutExpired:
-            raise FlowError(f"flow: no end after {FLOW_TIMEOUT_S} s") from None
+            raise FlowError(f"no end after {FLOW_TIMEOUT_S} s") from None
     if rc != 0:
         tail = (work / "make.log").read_text(errors="replace").splitlines()[-20:]
-        raise FlowError("flow: make failed (exit %d); last lines:\n%s" % (rc, "\n".join(tail)))
+        raise FlowError("make failed (exit %d); last lines:\n%s" % (rc, "\n".join(tail)))
     return time.monotonic() - start
 
 
