@@ -318,59 +318,87 @@ def cycle_deck():
 
 def energy_deck():
     """tt, 1.2 V: supply charge over whole cycles (CLK rise to CLK rise) times VDD, by supply branch of the
-    split column netlist. Worst pattern: x = w = all ones, T = 15 (reference: 15 ones, 32 rows fired), three
-    cycles (the first warms up); then eight random patterns on random weights and a random T (seed 7),
-    row_r = therm(max(P, T)) as the logic sets it. One .ic serves all cycles, so the random patterns run on
-    the worst pattern's cells: random x on a compute column of ones (S = P), reference T = 15."""
+    split column netlist. One netlist, nine transient runs: each run is a lead-in, three cycles of one
+    pattern and a tail, its inputs and cells set by parameters (alterparam, reset). Run 1, the worst pattern:
+    w = x = all ones, T = 15 (reference: 15 ones, 32 rows fired), cycles 2 and 3 measured (the first warms
+    up). Runs 2 to 9: random weights, inputs and thresholds (seed 7, T from 1 to 15), the reference holding
+    T ones and fired on therm(max(P, T)) as the logic sets it; cycle 3 measured. e_op_pj is the most over
+    every measured cycle, e_avg_pj the mean over the random runs."""
     tclk = 8e-9
+    ncycles = 5                                 # lead-in, pattern x 3, tail
     rnd = random.Random(7)
-    cycles = [Cycle(note="lead-in"), Cycle(x=ALL, r=ALL), Cycle(x=ALL, r=ALL), Cycle(x=ALL, r=ALL)]
-    worst = [2, 3]
-    rand_cycles = []
+    runs = [(ALL, ALL, 15)]
     for _ in range(8):
-        x = rnd.getrandbits(ROWS)
-        p = bin(x).count("1")
-        rand_cycles.append(len(cycles))
-        cycles.append(Cycle(x=x, r=therm(max(p, 15))))
-    cycles.append(Cycle(note="tail"))
-    lines = head("energy: energy per column operation by supply branch, worst and random patterns", "8n",
-                 len(cycles), column="column_split")
-    inp, ports = inputs(cycles, tclk)
-    lines += inp
+        runs.append((rnd.getrandbits(ROWS), rnd.getrandbits(ROWS), rnd.randint(1, 15)))
     branches = ("wl", "pre", "wd", "cell", "sa", "tim")
+
+    def params(w, x, t):
+        p = max(bin(x).count("1"), t)
+        vals = {}
+        for i in range(ROWS):
+            vals[f"px{i}"] = (x >> i) & 1
+            vals[f"pr{i}"] = (therm(p) >> i) & 1
+            vals[f"wc{i}"] = (w >> i) & 1
+            vals[f"wr{i}"] = (therm(t) >> i) & 1
+        return vals
+
+    lines = head("energy: energy per column operation by supply branch, worst and random patterns", "8n",
+                 ncycles, column="column_split")
+    lines.insert(4, ".param " + " ".join(f"{k}={v}" for k, v in params(*runs[0]).items()))
+    t_on = tclk + tclk / 2 + T_LAUNCH            # launch at CLK fall 1
+    t_off = (ncycles - 1) * tclk + tclk / 2 + T_LAUNCH
+    ports = {}
+    for n, pname in [(f"x{i}", f"px{i}") for i in range(ROWS)] + [(f"r{i}", f"pr{i}") for i in range(ROWS)]:
+        lv = f"{{vdd*(1-{pname})}}"             # complement: the inverter restores the level
+        lines += [f"VS_{n} s_{n} 0 PWL(0 {{vdd}} {t_on:.4e} {{vdd}} {t_on + T_EDGE:.4e} {lv} "
+                  f"{t_off:.4e} {lv} {t_off + T_EDGE:.4e} {{vdd}})",
+                  f"RS_{n} s_{n} g_{n} 1k", f"XI_{n} {n} g_{n} vdd 0 sg13g2_inv_1"]
+        ports[n] = n
+    for n in ("wr", "dc", "dr", "rd"):
+        ports[n] = "lo"
+    for k in range(6):
+        ports[f"t{k}"] = "hi" if (TRIM_MID >> k) & 1 else "lo"
     for b in branches:
         lines.append(f"VS{b.upper()} vdd vdd{b} 0")
     lines.append(column_instance(ports, column="column_split",
                                  supplies=" ".join(f"vdd{b}" for b in branches)))
-    lines += ic_lines(ALL, therm(15))
-    c = [".control", "set num_threads=1",
-         "save v(vdd) v(clk) " + " ".join(f"i(vs{b})" for b in branches),
-         "tran 50p $&tstop", "let vh = v(vdd)[0] / 2", "let vdd_now = v(vdd)[0]"]
-    for b in branches:
-        c.append(f"let e_{b}_worst = 0")
-        c.append(f"let e_{b}_sum = 0")
-    c += ["let e_op_pj = 0", "let e_sum = 0"]
-    for k in worst + rand_cycles:
-        t0 = (k + 1) * tclk
-        c.append(f"meas tran ta{k} when v(clk)=$&vh rise=1 td={t0 - 0.2 * tclk:.4e}")
-        c.append(f"meas tran tb{k} when v(clk)=$&vh rise=1 td={t0 + 0.8 * tclk:.4e}")
-        c.append(f"let e{k} = 0")
+    for col in ("c", "r"):
+        parts = [f"v(xcol.xb{col}{i}.q)={{vdd*w{col}{i}}} v(xcol.xb{col}{i}.qb)={{vdd*(1-w{col}{i})}}"
+                 for i in range(ROWS)]
+        for j in range(0, ROWS, 4):
+            lines.append(".ic " + " ".join(parts[j:j + 4]))
+    c = [".control", "set num_threads=1"]
+    for j, run in enumerate(runs):
+        c.append(f"* run {j + 1}: " + ("worst pattern" if j == 0 else
+                                     f"w 0x{run[0]:04x}, x 0x{run[1]:04x}, T = {run[2]}"))
+        if j:
+            c += [f"alterparam {k}={v}" for k, v in params(*run).items()]
+            c.append("reset")
+        c += ["save v(vdd) v(clk) " + " ".join(f"i(vs{b})" for b in branches),
+              "tran 50p $&tstop", "let vh = v(vdd)[0] / 2", "let vdd_now = v(vdd)[0]"]
+        for k in ((2, 3) if j == 0 else (3,)):
+            t0 = (k + 1) * tclk
+            c += [f"meas tran ta{k} when v(clk)=$&vh rise=1 td={t0 - 0.2 * tclk:.4e}",
+                  f"meas tran tb{k} when v(clk)=$&vh rise=1 td={t0 + 0.8 * tclk:.4e}", f"let e{k} = 0"]
+            for b in branches:
+                c += [f"meas tran q{b}{k} integ i(vs{b}) from=ta{k} to=tb{k}",
+                      f"let e{b}{k} = q{b}{k} * vdd_now * 1e12", f"let e{k} = e{k} + e{b}{k}"]
+            c.append(f'set e_{j}_{k} = "$&e{k}"')
         for b in branches:
-            c.append(f"meas tran q{b}{k} integ i(vs{b}) from=ta{k} to=tb{k}")
-            c.append(f"let e{b}{k} = q{b}{k} * vdd_now * 1e12")
-            c.append(f"let e{k} = e{k} + e{b}{k}")
-            if k == worst[-1]:
-                c.append(f"let e_{b}_worst_fj = 1000 * e{b}{k}")
-            if k in rand_cycles:
-                c.append(f"let e_{b}_sum = e_{b}_sum + e{b}{k}")
-        c.append(f"if e{k} > e_op_pj")
-        c.append(f"  let e_op_pj = e{k}")
-        c.append("end")
-        if k in rand_cycles:
-            c.append(f"let e_sum = e_sum + e{k}")
-    c.append(f"let e_avg_pj = e_sum / {len(rand_cycles)}")
-    c.append(f"let e_worst_pj = e{worst[-1]}")
-    for n in ("e_op_pj", "e_worst_pj", "e_avg_pj") + tuple(f"e_{b}_worst_fj" for b in branches):
+            c.append(f'set e_{b}_{j} = "$&e{b}3"')
+    measured = ["e_0_2", "e_0_3"] + [f"e_{j}_3" for j in range(1, len(runs))]
+    c.append(f"let e_op_pj = ${measured[0]}")
+    for m in measured[1:]:
+        c += [f"if ${m} > e_op_pj", f"  let e_op_pj = ${m}", "end"]
+    c.append("let e_worst_pj = $e_0_3")
+    nr = len(runs) - 1
+    c.append("let e_avg_pj = (" + " + ".join(f"$e_{j}_3" for j in range(1, len(runs))) + f") / {nr}")
+    for b in branches:
+        c.append(f"let e_{b}_worst_fj = 1000 * $e_{b}_0")
+        c.append(f"let e_{b}_avg_fj = 1000 * (" + " + ".join(f"$e_{b}_{j}" for j in range(1, len(runs)))
+                 + f") / {nr}")
+    for n in ("e_op_pj", "e_worst_pj", "e_avg_pj") + tuple(f"e_{b}_worst_fj" for b in branches) \
+            + tuple(f"e_{b}_avg_fj" for b in branches):
         c.append(f"print {n}")
     c.append(".endc")
     return lines + c + [".end"]

@@ -24,8 +24,9 @@
 *   (access device against pull-up); without that copy the pulse was 1.4 times too short at ff 1.32 V -20 C
 *   relative to the cells' write time.
 * Sizes: minimum-length logic, inverters NMOS 0.3 um / PMOS 0.6 um unless said; output drivers are sized for
-*   their loads: PRE_B drives two precharge cells (10 um of PMOS gate, about 15 fF with wire), WLEN drives 32
-*   NAND inputs and the dummy (about 30 fF with wire), SAE the sense amplifier's clock devices (about 8 fF).
+*   their loads: PRE_B drives two precharge cells (10 um of PMOS gate, about 15 fF with wire), WLEN drives 33
+*   NAND inputs of 0.45 um gate and 13 fF of wire (about 45 fF), SAE the sense amplifier's clock devices
+*   (about 8 fF).
 .subckt timing CLK WR PRE_B WLEN SAE WE VDD VSS
 * clock buffer: CK two inverters after CLK, CK2 two more; the first inverter drives the last stages of WLEN and
 * WE (about 12 um of gate), the bench's kit buffer drives it
@@ -78,21 +79,22 @@ XPW2 WN NQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1
 XPW3 WN NWQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XNL1 WN1 WN VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
 XPL1 WN1 WN VDD VDD sg13_lv_pmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u
-XNL2 WN2 WN1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XPL2 WN2 WN1 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XNL2 WN2 WN1 VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.203p ad=0.203p ps=1.98u pd=1.98u
+XPL2 WN2 WN1 VDD VDD sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u
 * last stage: WLEN = NOT WN2 AND NOT CKB, a NOR2 fed by CKB one inverter after CLK, so CLK fall closes the word
-* lines within four gate delays whatever the replicas do (a write at 1.0 V ends there: see above)
-XNL3 WLEN WN2 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XNL4 WLEN CKB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XPL3 WLEN WN2 PL3 VDD sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
-XPL4 PL3 CKB VDD VDD sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
-* dummy row: the row driver's devices (see wl_driver), IN at VDD, loaded by two access-device gates
+* lines within four gate delays whatever the replicas do (a write at 1.0 V ends there: see above).
+* 4 um PMOS pair, 1.4 um NMOS for about 45 fF; 6 um and 2 um drew 30 fJ more a cycle (energy bench, tt)
+XNL3 WLEN WN2 VSS VSS sg13_lv_nmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u
+XNL4 WLEN CKB VSS VSS sg13_lv_nmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u
+XPL3 WLEN WN2 PL3 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XPL4 PL3 CKB VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* dummy row: the row driver's devices and sizes (see wl_driver), IN at VDD, loaded by two access-device gates
 XND1 DNB VDD DNS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XND2 DNS WLEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XPD1 DNB VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XPD2 DNB WLEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XND3 WLD DNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XPD3 WLD DNB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XPD2 DNB WLEN VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XND3 WLD DNB VSS VSS sg13_lv_nmos w=0.22u l=0.13u as=0.0638p ad=0.0638p ps=1.02u pd=1.02u
+XPD3 WLD DNB VDD VDD sg13_lv_pmos w=0.44u l=0.13u as=0.1276p ad=0.1276p ps=1.46u pd=1.46u
 XLD1 VSS WLD VSS VSS sg13_lv_nmos w=0.15u l=3u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XLD2 VSS WLD VSS VSS sg13_lv_nmos w=0.15u l=3u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 * WLDD: the dummy word line two inverters later (margin for the farthest row)
