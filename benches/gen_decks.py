@@ -291,8 +291,12 @@ def cycle_deck():
     lines += inp
     lines.append(column_instance(ports))
     lines += ic_lines(ALL, ALL)
-    c = [".control", "set num_threads=1", "save v(vdd) v(clk) v(dec) v(xcol.sae) v(xcol.blbc) v(xcol.blbr)",
-         "tran 50p $&tstop", "let vh = v(vdd)[0] / 2", "let vlo = 0.1 * v(vdd)[0]",
+    c = [".control", "set num_threads=1",
+         "save v(vdd) v(clk) v(dec) v(xcol.sae) v(xcol.blbc) v(xcol.blbr) v(xcol.pre_b) v(xcol.wlen)",
+         "tran 50p $&tstop",
+         "* waveforms for the datasheet (benches/plot_datasheet.py)",
+         "wrdata cycle_wave.txt v(clk) v(xcol.pre_b) v(xcol.wlen) v(xcol.sae) v(xcol.blbc) v(xcol.blbr) v(dec)",
+         "let vh = v(vdd)[0] / 2", "let vlo = 0.1 * v(vdd)[0]",
          "let vhi = 0.9 * v(vdd)[0]", "let t_eval = 0", "let t_pre = 0"]
     for k, edge, level in ((1, "rise", "vhi"), (2, "fall", "vlo"), (3, "rise", "vhi")):
         tr = (k + 1) * tclk

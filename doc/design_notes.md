@@ -71,6 +71,39 @@ not kept); the benches in benches/ are the runs that count.
 - Not fixed yet. Next attempt: timing drivers and chains resized against their loads; the word-line energy
   against matching is the main tension the plan names.
 
+## Energy per operation twice the row (energy bench, attempts 2 and 3 of 3)
+- Seen before: 1.152 pJ at tt in the CI run of d3b5aa9 (word lines 449 fJ, timing 359 fJ, sense amplifier
+  239 fJ, precharge 104 fJ), after the sense amplifier's redesign and the longer pulse.
+- Where timing's charge goes: a working run with the timing block's supply split by group (zero-volt sources in a
+  scratch copy of cells/timing.sp, energy bench, tt, worst cycle) gave the WLEN driver and its NAND3 147 fJ,
+  SAE's latch and driver 62 fJ, the clock inverters 54 fJ, the dummy row 36 fJ, PRE_B's gate 36 fJ, the replicas,
+  enables and sensing inverters 23 fJ and the write-enable NOR 0.1 fJ. The write replica and WE path are
+  already quiet in a compute (their gates add about 15 fJ on CKB and WN2, an estimate from their widths).
+- Attempt 2: WLEN's last stage cut to its load (PMOS pair 6u -> 4u, NMOS 2u -> 1.4u, the stage before
+  1u/2u -> 0.7u/1.4u) and WLEN's fan-out made lighter (each row driver's EN PMOS 0.3u -> 0.15u): 1.110 pJ
+  (the energy bench as it was then, working run).
+- Attempt 3: the row driver's inverter 0.3u/0.6u -> 0.22u/0.44u (the NAND node), and the dummy row in timing
+  given the row driver's new sizes, so SAE and PRE_B still wait for the slowest word line: 1.091 pJ worst,
+  0.852 pJ averaged over random weights, inputs and thresholds (energy bench with nine runs, tt, working run;
+  the same bench gives 1.171 and 0.910 pJ on the cells before attempt 2). Word lines 426 fJ, timing 322 fJ,
+  sense amplifier 239 fJ, precharge 103 fJ. Kept: smallest step at ss_hot 16.74 -> 16.96 mV, at sf_cold
+  17.37 -> 17.36 mV; largest step at ff_cold up 0.4 mV; cycle at ss_hot 8.50 -> 8.65 ns; disturb 0 at the five
+  corners; decide at ss_hot 0 wrong, and 0 wrong in mismatch samples 1, 11, 39 and 40 (least margins of the
+  last CI run: 4.85, 4.64, 5.44, 5.73 mV; now 5.59, 4.79, 5.85, 5.62 mV) (working runs, extracted sense
+  amplifier and precharge).
+- Floor, summed over every branch (a hand estimate from node capacitances at 1.2 V, not a run): word lines
+  32 rows x (two access gates of 0.45 um2, about 4.4 fF, and 1 fF of wire) = 249 fJ; the bitline restore
+  after S = 16 and T = 15 (86 fF over about 0.71 V in all) = 74 fJ; the sense amplifier's integrating nodes with
+  their trim loads, latch and bias at an 8 ns cycle, about 130 fJ; timing's fixed loads (WLEN 45 fF, PRE_B
+  17.5 fF, SAE 10.5 fF, the dummy row and replica) about 125 fJ: about 580 fJ against 500 fJ before any
+  driver. The access area is what cell matching needs: sigma(I)/I of the read stack is 3.09 % at sf_cold
+  (budget 3 %, design tables) and goes as 1/sqrt(area), so halving the gates to halve the word lines' floor
+  would give about 4.4 %.
+- Out of reach: the row stays in signoff/pending with its best figure, 1.091 pJ (1.152 pJ in the last CI run
+  before these attempts); attempts 1 to 3 are the three recorded here. What could still move it is the
+  architecture, not the sizes: a first stage that stops once DEC is set and a bias gated with SAE (the
+  sense amplifier is drawn and its rows rest on it), or a lower word-line level (a second supply).
+
 ## CI time of the whole-column benches (column, decide)
 - Seen: `signoff sim signoff/macsum.toml column --corner tt` 25 min 22 s and `... decide --corner tt
   --samples 0` 21 min 7 s (one thread each). The 40-sample decide row alone would then need about 14 CPU-hours.
