@@ -13,6 +13,9 @@
 #   make rtl-synth    yosys (read_slang) synthesis of ctrl + calib; fails on a latch or an error
 #   make logic-smoke  benches/logic_smoke.sp in ngspice (about 30 s); fails unless it prints
 #                     smoke_errors = 0, smoke_done = 1, smoke_caldone = 1, smoke_trim = 47
+#   make logic-bench  benches/logic.py in build/rtl/logic, the signoff bench `logic` run alone (about
+#                     40 s): tb_logic and tb_reset around the column model; prints failures and
+#                     unknown_outputs, and fails when a build or run fails
 
 RTL_BUILD   := build/rtl
 RTL_SRC     := rtl/ctrl.sv rtl/calib.sv
@@ -26,7 +29,7 @@ RTL_OSDI    := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 # CAL_EVERY of the column bench's logic (benches/gen_cosim.py, COLUMN_CAL_EVERY)
 COLUMN_CAL_EVERY := 5
 
-.PHONY: rtl rtl-test rtl-synth logic-smoke rtl-clean
+.PHONY: rtl rtl-test rtl-synth logic-smoke logic-bench rtl-clean
 
 rtl: $(RTL_BUILD)/macsum_cosim.vvp $(RTL_BUILD)/macsum_cosim_cal$(COLUMN_CAL_EVERY).vvp $(RTL_BUILD)/smoke.prog
 
@@ -95,6 +98,9 @@ logic-smoke: rtl
 	@grep -q '^smoke_caldone = 1.000000e+00' $(RTL_BUILD)/smoke/run.log
 	@grep -q '^smoke_trim = 4.700000e+01' $(RTL_BUILD)/smoke/run.log
 	@echo "logic-smoke: PASS"
+
+logic-bench:
+	python3 benches/logic.py --dir $(RTL_BUILD)/logic
 
 rtl-clean:
 	rm -rf $(RTL_BUILD)

@@ -91,3 +91,46 @@ Outputs launched on the rising edge; result sampled one edge early; SAR bit kept
 step of one cycle; no zero write after reset; max(P, T) left out of row_r; wrong data when T falls;
 held COMPUTE not fired; READ of the wrong row; one synchroniser stage; row_x not reset (unknown
 outputs); busy low during reference writes. A latch in the RTL fails rtl-synth.
+
+## Logic bench and reset test (signoff bench `logic`)
+benches/logic.py builds ctrl and calib with the column model (model/macsum_model.sv) under two Icarus
+benches, CAL_EVERY = 5, and prints logic.failures and logic.unknown_outputs (`make logic-bench` runs it
+alone, in build/rtl/logic; about 45 s).
+
+- rtl/tests/tb_logic.sv, six runs (seeds 1 to 6): random and directed writes, reads, computes at every
+  threshold, reference rewrites, cal requests (pulsed, held, during a search), periodic searches, and
+  resets in the middle of a write, a compute or read, a reference write and a search. A scoreboard
+  checks every result against the weights written, what ctrl launches for each command, the protocol
+  rules of tb_macsum.sv, the search schedule, and the trim after each search against the model's offset.
+- rtl/tests/tb_reset.sv, three runs of 4000 cycles: random resets at any phase, unknown values on every
+  input the interface leaves free; every ctrl and calib output must be known at every clock edge.
+
+The model's parameters are stimuli here (tests/cases/logic_model.params, typed in, about 18 mV a count),
+and so is the offset: 2.3, 17.4, -17.2, 18.5, -18.5 and -6.1 mV at the start of the six runs (with
+sa_lsb_mv = 0.55: inside, the code-0 end, the code-63 end, beyond each end), then moved by the bench at
+every search.
+
+What was run: `python3 benches/logic.py` and `signoff sim signoff/macsum.toml logic --corner tt` (failures
+0, unknown_outputs 0; 4635 commands, 3018 results checked, 451 searches of which 198 periodic, 127
+resets in tb_logic; 188 resets in tb_reset), with the model of commit 4a0807f on the model branch; the
+fault sar_lsb_inverted through `signoff run ... --only faults` on a configuration with that fault alone
+(caught: failures 430). Each of these changes to a copy of ctrl or calib failed tb_logic (seeds 1 and 2,
+each tried once): SAR bit 0 kept on dec = 1; every SAR bit kept on dec = 1; popcount over 15 rows;
+max(P, T) left out of row_r; rows [T + 1, ref_t) cleared when T falls; ones written when T falls; no
+zero write after reset; outputs launched on the rising edge; trim launched on the rising edge; result
+sampled one edge early; held COMPUTE not fired; READ of the next row; one synchroniser stage; busy low
+during reference writes; a search started while a COMPUTE waits; the timer one edge short; cal taken as
+a level; the search's register on trim outside a search; the reference span one row long. And each of
+these failed tb_reset: row_x, result or the synchroniser left out of reset; calib's k or cal_q left out
+of reset. Not caught, and not an unknown output: tick or want left out of reset (neither reaches an
+output before it is known).
+
+Failures met, with cause and fix:
+1. vvp crashed at start-up (Icarus 13): a queue declared inside an automatic function. Fix: fixed arrays
+   with a count; queues of structs (not supported) are held in packed form.
+2. A write counted as dropped by the scoreboard was stored by the model: a planned reset fell on the very
+   rising edge that performs the write, and the order of the two in the same time step decided it. Fix:
+   planned resets fall 0.3 ns off the clock edges.
+3. A search ended one code below the expected one with the offset drifted to a whole number of trim
+   steps: the model's offset sits exactly on a code boundary and rounding decides. Fix: the drift keeps
+   the offset at least 0.05 step off a boundary.
