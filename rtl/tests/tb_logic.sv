@@ -76,7 +76,7 @@ module tb_logic #(
     // ---- counts
     int failures = 0, n_cmd = 0, n_checked = 0, n_unchecked = 0, n_ties = 0, n_search = 0, n_reset = 0;
     int n_rst_write = 0, n_rst_op = 0, n_rst_ref = 0, n_rst_search = 0, n_rst_idle = 0;
-    int n_periodic = 0, n_calreq = 0;
+    int n_periodic = 0, n_calreq = 0, n_first_t0 = 0, n_first_t = 0, n_waited = 0;
     int n_thr_seen[16];
     int edge_n = 0;
     int rel_edge = -1;                     // rising edge just before rst_n rose (-1: none to check)
@@ -194,7 +194,8 @@ module tb_logic #(
         int          thr;
         int          row;
         logic        wd;
-        int          n;                    // CAL: edges high; RESET: ns after the take; IDLE: edges
+        int          n;                    // CAL: edges high; RESET: ns after the take; IDLE: edges;
+                                           // WRITE, READ, COMPUTE: edges of cal raised with it (0: none)
     } cmd_t;
     logic [$bits(cmd_t)-1:0] cq[$];
     logic [15:0] g_w = 16'h0;              // the generator's view of the weights
@@ -251,6 +252,7 @@ module tb_logic #(
     task automatic gen_phase();
         int kind, n, s, t, row;
         logic [15:0] w;
+        cmd_t c;
         phase_n++;
         // rows left unknown by a reset are written first
         if (g_known != 16'hFFFF) begin
@@ -278,7 +280,12 @@ module tb_logic #(
                 for (int k = 0; k < 24; k++) cq.push_back(c_comp(rnd(), rint(0, 15)));
             end
             3: begin                               // a cal pulse among computes, then a held one
-                cq.push_back(c_comp(x_sum(rint(0, popcount(g_w)), -1), rint(0, 15)));
+                t = rint(0, 15);
+                cq.push_back(c_comp(x_sum(rint(0, popcount(g_w)), -1), t));
+                cq.push_back(c_other(Q_IDLE, 3));
+                c = c_comp(x_sum(rint(0, popcount(g_w)), -1), (t + rint(1, 15)) % 16);
+                c.n = 1;                           // cal with it: the search waits for its reference write
+                cq.push_back(c);
                 cq.push_back(c_other(Q_CAL, 1));
                 cq.push_back(c_comp(x_sum(rint(0, popcount(g_w)), -1), rint(0, 15)));
                 cq.push_back(c_read(rint(0, 15)));
@@ -289,15 +296,19 @@ module tb_logic #(
                 row = rint(0, 15);
                 cq.push_back(c_write(row, ~g_w[row]));
                 g_known[row] = 1'b0;
-                cq.push_back(c_other(Q_RESET, rint(1, 19)));
+                cq.push_back(c_other(Q_RESET, rint(1, 14)));       // before its edge, or in its high phase
             end
-            5: begin                               // reset in the middle of a compute (or its reference writes)
-                cq.push_back(c_comp(x_sum(rint(0, popcount(g_w)), -1), rint(0, 15)));
-                cq.push_back(c_other(Q_RESET, rint(1, 39)));
+            5: begin                               // reset in the middle of a compute (no reference write) or read
+                t = rint(0, 15);
+                cq.push_back(c_comp(x_sum(rint(0, popcount(g_w)), -1), t));
+                cq.push_back(c_other(Q_IDLE, 2));
+                if (rint(0, 2) == 0) cq.push_back(c_read(rint(0, 15)));
+                else cq.push_back(c_comp(x_sum(rint(0, popcount(g_w)), -1), t));
+                cq.push_back(c_other(Q_RESET, rint(1, 24)));       // before its result is taken
             end
             6: begin                               // reset in the middle of a search
                 cq.push_back(c_other(Q_CAL, 1));
-                cq.push_back(c_other(Q_RESET, rint(15, 120)));
+                cq.push_back(c_other(Q_RESET, rint(25, 125)));     // the search runs 20 .. 140 ns on
             end
             7: begin                               // idle: the periodic search
                 cq.push_back(c_other(Q_IDLE, rint(1 << CAL_EVERY, 3 << CAL_EVERY)));
@@ -329,7 +340,7 @@ module tb_logic #(
                 t = rint(0, 15);
                 cq.push_back(c_comp(x_sum(rint(0, popcount(g_w)), -1), t));
                 cq.push_back(c_comp(x_sum(rint(0, popcount(g_w)), -1), (t + rint(1, 15)) % 16));
-                cq.push_back(c_other(Q_RESET, rint(3, 19)));
+                cq.push_back(c_other(Q_RESET, rint(3, 14)));       // before the write's edge, or in its high phase
             end
             default: begin                         // a reset at a random time after any command
                 case (rint(0, 2))
@@ -531,7 +542,10 @@ module tb_logic #(
         o.kind = c.kind; o.x = c.x; o.thr = c.thr; o.row = c.row; o.wd = c.wd; o.check = 0; o.expect_v = 0; o.tie = 0;
         nref = 0;
         if (c.kind == Q_COMPUTE) begin
-            if (!ref_ok) nref = (c.thr != 0) ? 2 : 1;
+            if (!ref_ok) begin
+                nref = (c.thr != 0) ? 2 : 1;
+                if (c.thr == 0) n_first_t0++; else n_first_t++;
+            end
             else if (c.thr != ref_t) nref = 1;
             ref_ok = 1'b1; ref_t = c.thr;
         end
@@ -565,6 +579,7 @@ module tb_logic #(
             if (req_from < 0 || edge_n < req_from || edge_n > req_due)
                 fail($sformatf("search started at edge %0d with no request due (window %0d .. %0d)", edge_n, req_from, req_due));
             if (req_timer) n_periodic++;
+            if (req_by_cal && edge_n > req_from) n_waited++;
             req_from = -1; req_due = -1; req_by_cal = 0; req_timer = 0;
             next_offset();
         end else if (s_now === 1'b1 && after_reset && srch_start < 0) begin
@@ -591,6 +606,8 @@ module tb_logic #(
         if (s_now === 1'b1 && (row_x !== 16'h0 || row_r !== 16'h0 || wr !== 1'b0 || rd !== 1'b0))
             fail($sformatf("operation launched during a search: row_x %h row_r %h wr %b rd %b", row_x, row_r, wr, rd));
         if (s_now === 1'b1 && busy !== 1'b1) fail("busy low during a search");
+        if (s_now === 1'b1 && last_code >= 0 && u_ctrl.u_calib.code !== last_code[5:0])
+            fail($sformatf("calib's held code %0d during a search, not %0d", u_ctrl.u_calib.code, last_code));
         if (req_due >= 0 && req_due < edge_n) begin
             fail($sformatf("a search due by edge %0d did not start", req_due));
             req_from = -1; req_due = -1;
@@ -641,6 +658,7 @@ module tb_logic #(
                 Q_NOP: return;
                 default: begin
                     presented = c; is_presented = 1;
+                    if (c.n > 0 && cal_left == 0) begin cal <= 1'b1; cal_left = c.n; end
                     op <= c.kind[1:0]; x <= c.x; thr <= c.thr[3:0]; wdata <= c.wd; wrow <= c.row[3:0];
                     return;
                 end
@@ -684,10 +702,14 @@ module tb_logic #(
         if (n_rst_ref == 0) fail("no reset cut a reference write");
         if (n_periodic == 0) fail("no periodic search");
         foreach (n_thr_seen[i]) if (n_thr_seen[i] == 0) fail($sformatf("no compute at threshold %0d", i));
+        if (n_first_t0 == 0 || n_first_t == 0) fail("no first compute after reset with threshold 0, or none with another");
+        if (n_waited == 0) fail("no search on cal waited for a command in flight");
         $display("tb_logic: seed %0d, offset %0.3f LSB at start, %0.3f at the end, CAL_EVERY %0d, %0d edges",
                  seed, o0, offset_lsb, CAL_EVERY, edge_n);
         $display("tb_logic: resets cutting a write %0d, a compute or read %0d, a reference write %0d, a search %0d, idle %0d",
                  n_rst_write, n_rst_op, n_rst_ref, n_rst_search, n_rst_idle);
+        $display("tb_logic: first computes after reset at threshold 0 %0d, other %0d; searches on cal that waited %0d",
+                 n_first_t0, n_first_t, n_waited);
         $display("commands = %0d", n_cmd);
         $display("checked = %0d", n_checked);
         $display("unchecked = %0d", n_unchecked);

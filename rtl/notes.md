@@ -110,11 +110,15 @@ and so is the offset: 2.3, 17.4, -17.2, 18.5, -18.5 and -6.1 mV at the start of 
 sa_lsb_mv = 0.55: inside, the code-0 end, the code-63 end, beyond each end), then moved by the bench at
 every search.
 
+Each run of tb_logic also fails when a kind of stimulus did not occur: a reset cutting a write, a
+compute or read, a reference write or a search; a compute at each threshold; a first compute after reset
+at threshold 0 and at another; a periodic search; a search on cal that waited for a command in flight.
+
 What was run: `python3 benches/logic.py` and `signoff sim signoff/macsum.toml logic --corner tt` (failures
-0, unknown_outputs 0; 4635 commands, 3018 results checked, 451 searches of which 198 periodic, 127
-resets in tb_logic; 188 resets in tb_reset), with the model of commit 4a0807f on the model branch; the
-fault sar_lsb_inverted through `signoff run ... --only faults` on a configuration with that fault alone
-(caught: failures 430). Each of these changes to a copy of ctrl or calib failed tb_logic (seeds 1 and 2,
+0, unknown_outputs 0; 4274 commands, 2750 results checked, 443 searches of which 183 periodic, 135
+resets in tb_logic; 188 resets in tb_reset; about 45 s), with the model of commit 4a0807f on the model
+branch; tb_logic alone with seeds 7 to 10 as well (0 failures); the fault sar_lsb_inverted through
+`signoff run ... --only faults` on a configuration with that fault alone (caught: failures 415). Each of these changes to a copy of ctrl or calib failed tb_logic (seeds 1 and 2,
 each tried once): SAR bit 0 kept on dec = 1; every SAR bit kept on dec = 1; popcount over 15 rows;
 max(P, T) left out of row_r; rows [T + 1, ref_t) cleared when T falls; ones written when T falls; no
 zero write after reset; outputs launched on the rising edge; trim launched on the rising edge; result
