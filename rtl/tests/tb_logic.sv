@@ -33,7 +33,8 @@
 // or rd during a search, outputs change only while CLK is low (reset
 // aside), trim holds the last search's code outside searches. After every
 // search the code must be the one the model's offset gives (the highest
-// code that still decides 0); a search starts within 3 edges of a request,
+// code that the model decides 0 with no row fired, asked of the model's
+// task decide_at); a search starts within 3 edges of a request,
 // at the edge after the search in progress for one that came during it, and
 // 2^CAL_EVERY + 1 to + 3 edges after the last one ended, and never without
 // one of these; cal_done rises at the 14th rising edge after rst_n rises.
@@ -111,24 +112,24 @@ module tb_logic #(
     endfunction
 
     // ---- the model's offset and the code it calls for
-    // The model decides DEC = 1 when V(INP) - V(INN) < off0 + (code - 32) lsb
-    // (+ a common-mode term that is 0 with no row fired), so a search must
-    // end on the highest code that still decides 0: floor(32 - off0 / lsb),
-    // held to 0 .. 63. The bench reads off0 and lsb from the model (its start
-    // offset comes from +model_sa_offset_mv) and sets off0 itself between
-    // searches; offsets here are in trim steps (LSB).
+    // The model's offset at code 32 (its off0) is set in trim steps (LSB,
+    // its lsb). A search must end on the highest code that still decides 0
+    // with no row fired (0 when every code decides 1), asked of the model's
+    // own decision (its task decide_at) code by code, so the check holds
+    // whatever the model adds to the offset with no row fired.
     real offset_lsb = 0.0;
     task automatic set_offset(input real o);
         offset_lsb = o;
         u_col.off0 = o * u_col.lsb;
     endtask
-    function automatic int want_code(input real o);
-        real c;
-        c = 32.0 - o;
-        if (c < 0.0) return 0;
-        if (c >= 63.0) return 63;
-        return int'($floor(c));
-    endfunction
+    task automatic want_code(output int code);
+        logic d;
+        code = 0;
+        for (int c = 0; c < 64; c++) begin
+            u_col.decide_at(16'h0, 16'h0, 1'b0, c[5:0], d);
+            if (d === 1'b0) code = c;
+        end
+    endtask
     real offsets[$];                        // offsets taken at successive searches (cycled)
     int  off_i = 0;
     real walk = 0.0;
@@ -589,7 +590,7 @@ module tb_logic #(
         if (s_now !== 1'b1 && srch_prev === 1'b1 && srch_start >= 0) begin
             // a search ended at this rising edge: the code launched at this falling edge
             int want;
-            want = want_code(offset_lsb);
+            want_code(want);
             if (edge_n - srch_start != 12 && !(after_reset && edge_n - srch_start == 11))
                 fail($sformatf("search from edge %0d to %0d", srch_start, edge_n));
             if (trim !== want[5:0])

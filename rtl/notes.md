@@ -95,7 +95,7 @@ outputs); busy low during reference writes. A latch in the RTL fails rtl-synth.
 ## Logic bench and reset test (signoff bench `logic`)
 benches/logic.py builds ctrl and calib with the column model (model/macsum_model.sv) under two Icarus
 benches, CAL_EVERY = 5, and prints logic.failures and logic.unknown_outputs (`make logic-bench` runs it
-alone, in build/rtl/logic; about 45 s).
+alone, in build/rtl/logic; about 11 s).
 
 - rtl/tests/tb_logic.sv, six runs (seeds 1 to 6): random and directed writes, reads, computes at every
   threshold, reference rewrites, cal requests (pulsed, held, during a search), periodic searches, and
@@ -116,9 +116,11 @@ at threshold 0 and at another; a periodic search; a search on cal that waited fo
 
 What was run: `python3 benches/logic.py` and `signoff sim signoff/macsum.toml logic --corner tt` (failures
 0, unknown_outputs 0; 4274 commands, 2750 results checked, 443 searches of which 183 periodic, 135
-resets in tb_logic; 188 resets in tb_reset; about 45 s), with the model of commit 4a0807f on the model
-branch; tb_logic alone with seeds 7 to 10 as well (0 failures); the fault sar_lsb_inverted through
-`signoff run ... --only faults` on a configuration with that fault alone (caught: failures 415). Each of these changes to a copy of ctrl or calib failed tb_logic (seeds 1 and 2,
+resets in tb_logic; 188 resets in tb_reset; 11 s), with the model of commit 6128da6 on the model
+branch (45 s with that of 4a0807f, also 0 and 0); tb_logic alone with seeds 7 to 10 as well (0
+failures), and with the no-row bitline levels dv0 at 0.83 and -0.41 mV (seeds 1 and 2, 0 failures);
+the fault sar_lsb_inverted through `signoff run ... --only faults` on a configuration with that fault
+alone (caught: failures 415). Each of these changes to a copy of ctrl or calib failed tb_logic (seeds 1 and 2,
 each tried once): SAR bit 0 kept on dec = 1; every SAR bit kept on dec = 1; popcount over 15 rows;
 max(P, T) left out of row_r; rows [T + 1, ref_t) cleared when T falls; ones written when T falls; no
 zero write after reset; outputs launched on the rising edge; trim launched on the rising edge; result
