@@ -140,3 +140,24 @@ def test_no_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert logic.main([]) == 2
     assert capsys.readouterr().out == ""
+
+
+def test_compile_error_fails(monkeypatch, tmp_path, capsys):
+    # a real iverilog run on a bench that does not compile: no figure, exit 1
+    monkeypatch.setattr(logic, "SOURCES", ())
+    monkeypatch.setattr(logic, "BENCHES", {"tb_logic": "tests/cases/logic_broken_tb.sv", "tb_reset": "tests/cases/logic_broken_tb.sv"})
+    assert logic.main(["--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "iverilog failed on tb_logic" in captured.err
+
+
+def test_run_that_stops_before_its_summary_fails(monkeypatch, tmp_path, capsys):
+    # real iverilog and vvp runs: the bench prints failures = 0, then stops with no summary and no verdict
+    monkeypatch.setattr(logic, "SOURCES", ())
+    monkeypatch.setattr(logic, "BENCHES", {"tb_logic": "tests/cases/logic_crash_tb.sv", "tb_reset": "tests/cases/logic_crash_tb.sv"})
+    vvp = logic.build(tmp_path, "tb_logic")
+    with pytest.raises(logic.BenchError):
+        logic.run(tmp_path, vvp, "tb_logic_seed1", [], logic.LOGIC_FIGURES, "failures")
+    assert logic.main(["--dir", str(tmp_path)]) == 1
+    assert "failures" not in capsys.readouterr().out
