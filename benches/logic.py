@@ -2,13 +2,13 @@
 """Logic bench: the self-checking bench and the reset test of ctrl and calib (a signoff command bench).
 
 Builds, with Icarus (iverilog -g2012), rtl/ctrl.sv and rtl/calib.sv with the column model
-(model/macsum_model.sv) under rtl/tests/tb_logic.sv and under rtl/tests/tb_reset.sv, CAL_EVERY = 5 (a periodic
-search every 32 cycles), in $SIGNOFF_DIR (or the folder given by --dir), then runs them with the model's
-parameters from tests/cases/logic_model.params (stimuli, not a corner):
-  tb_logic, one run per (seed, offset) in LOGIC_RUNS: the offset at code 32 set by +model_sa_offset_mv, at
-           the trim range's ends (codes 0 and 63 with sa_lsb_mv = 0.55), beyond them, and inside; the bench
-           moves it at every search;
-  tb_reset, one run per seed in RESET_RUNS.
+(model/macsum_model.sv) under rtl/tests/tb_logic.sv and under rtl/tests/tb_reset.sv, with CAL_EVERY = 5 (a
+periodic search every 32 cycles) and 13 (ctrl's default), in $SIGNOFF_DIR (or the folder given by --dir), then
+runs them with the model's parameters from tests/cases/logic_model.params (stimuli, not a corner):
+  tb_logic, one run per (seed, offset, CAL_EVERY) in LOGIC_RUNS: the offset at code 32 set by
+           +model_sa_offset_mv, at the trim range's ends (codes 0 and 63 with sa_lsb_mv = 0.55), beyond them,
+           and inside; the bench moves it at every search;
+  tb_reset, one run per (seed, CAL_EVERY) in RESET_RUNS.
 Printed figures (name = number): failures (tb_logic, summed over its runs), unknown_outputs (tb_reset, summed),
 and beside them commands, checked, searches, periodic_searches, resets (tb_logic's, summed), reset_resets and
 reset_edges (tb_reset's), runs.
@@ -27,14 +27,14 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CAL_EVERY = 5
 SOURCES = ("rtl/ctrl.sv", "rtl/calib.sv", "model/macsum_model.sv")
 BENCHES = {"tb_logic": "rtl/tests/tb_logic.sv", "tb_reset": "rtl/tests/tb_reset.sv"}
 PARAMS = "tests/cases/logic_model.params"
-# (seed, SA offset at code 32 in mV): inside, near the code-0 end (31.6 LSB), near the code-63 end (-31.4 LSB),
-# beyond both ends, negative inside
-LOGIC_RUNS = ((1, 2.3), (2, 17.4), (3, -17.2), (4, 18.5), (5, -18.5), (6, -6.1))
-RESET_RUNS = (1, 2, 3)
+# (seed, SA offset at code 32 in mV, CAL_EVERY): inside, near the code-0 end (31.6 LSB), near the code-63 end
+# (-31.4 LSB), beyond both ends, negative inside; the last at ctrl's default CAL_EVERY
+LOGIC_RUNS = ((1, 2.3, 5), (2, 17.4, 5), (3, -17.2, 5), (4, 18.5, 5), (5, -18.5, 5), (6, -6.1, 5), (7, 9.1, 13))
+# (seed, CAL_EVERY)
+RESET_RUNS = ((1, 5), (2, 5), (3, 5), (4, 13))
 RESET_CYCLES = 4000
 TIMEOUT_S = 600
 
@@ -95,18 +95,18 @@ def need_tool(name):
     return path
 
 
-def build(folder, top):
-    """Compile one bench with the logic and the model; the .vvp path."""
+def build(folder, top, cal_every):
+    """Compile one bench with the logic and the model, at CAL_EVERY = cal_every; the .vvp path."""
     iverilog = need_tool("iverilog")
     files = [ROOT / rel for rel in SOURCES + (BENCHES[top],)]
     missing = [str(path.relative_to(ROOT)) for path in files if not path.is_file()]
     if missing:
         raise BenchError(f"no file {', '.join(missing)}")
-    out = folder / f"{top}.vvp"
-    cmd = [iverilog, "-g2012", f"-P{top}.CAL_EVERY={CAL_EVERY}", "-s", top, "-o", str(out)]
+    out = folder / f"{top}_cal{cal_every}.vvp"
+    cmd = [iverilog, "-g2012", f"-P{top}.CAL_EVERY={cal_every}", "-s", top, "-o", str(out)]
     cmd += [str(path) for path in files]
     done = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT_S)
-    (folder / f"{top}.build.log").write_text(done.stdout + done.stderr)
+    (folder / f"{top}_cal{cal_every}.build.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not out.is_file():
         raise BenchError(f"iverilog failed on {top} (status {done.returncode}): {done.stderr.strip()[-600:]}")
     return out
@@ -142,18 +142,20 @@ def main(argv=None):
     try:
         if not params.is_file():
             raise BenchError(f"no file {PARAMS}")
-        logic_vvp = build(folder, "tb_logic")
-        reset_vvp = build(folder, "tb_reset")
+        vvps = {}
+        for top, runs in (("tb_logic", LOGIC_RUNS), ("tb_reset", RESET_RUNS)):
+            for cal_every in sorted({entry[-1] for entry in runs}):
+                vvps[top, cal_every] = build(folder, top, cal_every)
         total = dict.fromkeys(LOGIC_FIGURES, 0)
-        for seed, offset_mv in LOGIC_RUNS:
-            got = run(folder, logic_vvp, f"tb_logic_seed{seed}",
+        for seed, offset_mv, cal_every in LOGIC_RUNS:
+            got = run(folder, vvps["tb_logic", cal_every], f"tb_logic_seed{seed}",
                       [f"+seed={seed}", f"+model_params={params}", f"+model_sa_offset_mv={offset_mv}"],
                       LOGIC_FIGURES, "failures")
             for name in LOGIC_FIGURES:
                 total[name] += got[name]
         reset_total = dict.fromkeys(RESET_FIGURES, 0)
-        for seed in RESET_RUNS:
-            got = run(folder, reset_vvp, f"tb_reset_seed{seed}",
+        for seed, cal_every in RESET_RUNS:
+            got = run(folder, vvps["tb_reset", cal_every], f"tb_reset_seed{seed}",
                       [f"+seed={seed}", f"+cycles={RESET_CYCLES}", f"+model_params={params}"],
                       RESET_FIGURES, "unknown_outputs")
             for name in RESET_FIGURES:

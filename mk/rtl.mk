@@ -14,7 +14,7 @@
 #   make logic-smoke  benches/logic_smoke.sp in ngspice (about 30 s); fails unless it prints
 #                     smoke_errors = 0, smoke_done = 1, smoke_caldone = 1, smoke_trim = 47
 #   make logic-bench  benches/logic.py in build/rtl/logic, the signoff bench `logic` run alone (about
-#                     15 s): tb_logic and tb_reset around the column model; prints failures and
+#                     20 s): tb_logic and tb_reset around the column model; prints failures and
 #                     unknown_outputs, and fails when a build or run fails
 
 RTL_BUILD   := build/rtl

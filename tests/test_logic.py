@@ -81,7 +81,7 @@ def fake_runs(monkeypatch, logic_failures, reset_unknown):
     """Replace build and run: each tb_logic run returns the next failure count, each tb_reset run the next
     unknown_outputs count, every other figure 1."""
     counts = {"tb_logic": list(logic_failures), "tb_reset": list(reset_unknown)}
-    monkeypatch.setattr(logic, "build", lambda folder, top: folder / f"{top}.vvp")
+    monkeypatch.setattr(logic, "build", lambda folder, top, cal_every: folder / f"{top}.vvp")
 
     def run(folder, vvp, name, args, figures, verdict_figure):
         top = "tb_logic" if name.startswith("tb_logic") else "tb_reset"
@@ -90,8 +90,8 @@ def fake_runs(monkeypatch, logic_failures, reset_unknown):
         return out
 
     monkeypatch.setattr(logic, "run", run)
-    monkeypatch.setattr(logic, "LOGIC_RUNS", tuple((i, 0.0) for i in range(len(logic_failures))))
-    monkeypatch.setattr(logic, "RESET_RUNS", tuple(range(len(reset_unknown))))
+    monkeypatch.setattr(logic, "LOGIC_RUNS", tuple((i, 0.0, 5) for i in range(len(logic_failures))))
+    monkeypatch.setattr(logic, "RESET_RUNS", tuple((i, 5) for i in range(len(reset_unknown))))
 
 
 def figures(out):
@@ -110,7 +110,7 @@ def test_failures_are_summed_over_the_runs(monkeypatch, tmp_path, capsys, order)
 
 
 def test_a_failed_run_prints_no_figure(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(logic, "build", lambda folder, top: folder / f"{top}.vvp")
+    monkeypatch.setattr(logic, "build", lambda folder, top, cal_every: folder / f"{top}.vvp")
 
     def run(*args):
         raise logic.BenchError("tb_logic_seed1: no line for failures")
@@ -156,7 +156,7 @@ def test_run_that_stops_before_its_summary_fails(monkeypatch, tmp_path, capsys):
     # real iverilog and vvp runs: the bench prints failures = 0, then stops with no summary and no verdict
     monkeypatch.setattr(logic, "SOURCES", ())
     monkeypatch.setattr(logic, "BENCHES", {"tb_logic": "tests/cases/logic_crash_tb.sv", "tb_reset": "tests/cases/logic_crash_tb.sv"})
-    vvp = logic.build(tmp_path, "tb_logic")
+    vvp = logic.build(tmp_path, "tb_logic", 5)
     with pytest.raises(logic.BenchError):
         logic.run(tmp_path, vvp, "tb_logic_seed1", [], logic.LOGIC_FIGURES, "failures")
     assert logic.main(["--dir", str(tmp_path)]) == 1

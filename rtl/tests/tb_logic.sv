@@ -47,7 +47,7 @@ module tb_logic #(
     parameter int CAL_EVERY = 5
 );
     localparam real PERIOD = 10.0;         // ns
-    localparam int  MAX_EDGES = 200000;
+    localparam int  MAX_EDGES = 1000000;
 
     // ---- the logic and the column
     logic        clk = 1'b0, rst_n = 1'b1, cal = 1'b0, wdata = 1'b0;
@@ -312,7 +312,7 @@ module tb_logic #(
                 cq.push_back(c_other(Q_RESET, rint(25, 125)));     // the search runs 20 .. 140 ns on
             end
             7: begin                               // idle: the periodic search
-                cq.push_back(c_other(Q_IDLE, rint(1 << CAL_EVERY, 3 << CAL_EVERY)));
+                cq.push_back(c_other(Q_IDLE, rint((1 << CAL_EVERY) + 4, 2 << CAL_EVERY)));
             end
             8: begin                               // write then read of the opposite value
                 row = rint(0, 15);

@@ -94,33 +94,33 @@ outputs); busy low during reference writes. A latch in the RTL fails rtl-synth.
 
 ## Logic bench and reset test (signoff bench `logic`)
 benches/logic.py builds ctrl and calib with the column model (model/macsum_model.sv) under two Icarus
-benches, CAL_EVERY = 5, and prints logic.failures and logic.unknown_outputs (`make logic-bench` runs it
-alone, in build/rtl/logic; about 11 s).
+benches, with CAL_EVERY = 5 and 13 (ctrl's default), and prints logic.failures and logic.unknown_outputs
+(`make logic-bench` runs it alone, in build/rtl/logic; about 17 s).
 
-- rtl/tests/tb_logic.sv, six runs (seeds 1 to 6): random and directed writes, reads, computes at every
+- rtl/tests/tb_logic.sv, seven runs (seeds 1 to 6 at CAL_EVERY = 5, seed 7 at 13): random and directed writes, reads, computes at every
   threshold, reference rewrites, cal requests (pulsed, held, during a search), periodic searches, and
   resets in the middle of a write, a compute or read, a reference write and a search. A scoreboard
   checks every result against the weights written, what ctrl launches for each command, the protocol
   rules of tb_macsum.sv, the search schedule, and the trim after each search against the model's offset.
-- rtl/tests/tb_reset.sv, three runs of 4000 cycles: random resets at any phase, unknown values on every
+- rtl/tests/tb_reset.sv, four runs of 4000 cycles (seeds 1 to 3 at CAL_EVERY = 5, seed 4 at 13): random resets at any phase, unknown values on every
   input the interface leaves free; every ctrl and calib output must be known at every clock edge.
 
 The model's parameters are stimuli here (tests/cases/logic_model.params, typed in, about 18 mV a count),
-and so is the offset: 2.3, 17.4, -17.2, 18.5, -18.5 and -6.1 mV at the start of the six runs (with
-sa_lsb_mv = 0.55: inside, the code-0 end, the code-63 end, beyond each end), then moved by the bench at
-every search.
+and so is the offset: 2.3, 17.4, -17.2, 18.5, -18.5, -6.1 and 9.1 mV at the start of the seven runs
+(with sa_lsb_mv = 0.55: inside, the code-0 end, the code-63 end, beyond each end), then moved by the
+bench at every search.
 
 Each run of tb_logic also fails when a kind of stimulus did not occur: a reset cutting a write, a
 compute or read, a reference write or a search; a compute at each threshold; a first compute after reset
 at threshold 0 and at another; a periodic search; a search on cal that waited for a command in flight.
 
 What was run: `python3 benches/logic.py` and `signoff sim signoff/macsum.toml logic --corner tt` (failures
-0, unknown_outputs 0; 4274 commands, 2750 results checked, 443 searches of which 183 periodic, 135
-resets in tb_logic; 188 resets in tb_reset; 11 s), with the model of commit 6128da6 on the model
-branch (45 s with that of 4a0807f, also 0 and 0); tb_logic alone with seeds 7 to 10 as well (0
-failures), and with the no-row bitline levels dv0 at 0.83 and -0.41 mV (seeds 1 and 2, 0 failures);
-the fault sar_lsb_inverted through `signoff run ... --only faults` on a configuration with that fault
-alone (caught: failures 415). Each of these changes to a copy of ctrl or calib failed tb_logic (seeds 1 and 2,
+0, unknown_outputs 0; 5906 commands, 3812 results checked, 512 searches of which 209 periodic, 142
+resets in tb_logic; 250 resets in tb_reset; 17 s), with the model of commit 6128da6 on the model
+branch (an earlier cut of this bench also ran 0 and 0 with the model of 4a0807f); tb_logic alone at
+CAL_EVERY = 5 with seeds 7 to 10 as well (0 failures), and with the no-row bitline levels dv0 at 0.83
+and -0.41 mV (seeds 1 and 2, 0 failures); the fault sar_lsb_inverted through `signoff run ... --only
+faults` on a configuration with that fault alone (caught: failures 486). Each of these changes to a copy of ctrl or calib failed tb_logic (seeds 1 and 2,
 each tried once): SAR bit 0 kept on dec = 1; every SAR bit kept on dec = 1; popcount over 15 rows;
 max(P, T) left out of row_r; rows [T + 1, ref_t) cleared when T falls; ones written when T falls; no
 zero write after reset; outputs launched on the rising edge; trim launched on the rising edge; result
