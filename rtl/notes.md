@@ -97,13 +97,15 @@ benches/logic.py builds ctrl and calib with the column model (model/macsum_model
 benches, with CAL_EVERY = 5 and 13 (ctrl's default), and prints logic.failures and logic.unknown_outputs
 (`make logic-bench` runs it alone, in build/rtl/logic; about 17 s).
 
-- rtl/tests/tb_logic.sv, seven runs (seeds 1 to 6 at CAL_EVERY = 5, seed 7 at 13): random and directed writes, reads, computes at every
-  threshold, reference rewrites, cal requests (pulsed, held, during a search), periodic searches, and
-  resets in the middle of a write, a compute or read, a reference write and a search. A scoreboard
-  checks every result against the weights written, what ctrl launches for each command, the protocol
-  rules of tb_macsum.sv, the search schedule, and the trim after each search against the model's offset.
-- rtl/tests/tb_reset.sv, four runs of 4000 cycles (seeds 1 to 3 at CAL_EVERY = 5, seed 4 at 13): random resets at any phase, unknown values on every
-  input the interface leaves free; every ctrl and calib output must be known at every clock edge.
+- rtl/tests/tb_logic.sv, seven runs (seeds 1 to 6 at CAL_EVERY = 5, seed 7 at 13): random and directed
+  writes, reads, computes at every threshold, reference rewrites, cal requests (pulsed, held, during a
+  search), periodic searches, and resets in the middle of a write, a compute or read, a reference write
+  and a search. A scoreboard checks every result against the weights written, what ctrl launches for
+  each command, the protocol rules of tb_macsum.sv, the search schedule, and the trim after each search
+  against the model's offset.
+- rtl/tests/tb_reset.sv, four runs of 4000 cycles (seeds 1 to 3 at CAL_EVERY = 5, seed 4 at 13): random
+  resets at any phase, unknown values on every input the interface leaves free; every ctrl and calib
+  output must be known at every clock edge.
 
 The model's parameters are stimuli here (tests/cases/logic_model.params, typed in, about 18 mV a count),
 and so is the offset: 2.3, 17.4, -17.2, 18.5, -18.5, -6.1 and 9.1 mV at the start of the seven runs
@@ -115,21 +117,24 @@ compute or read, a reference write or a search; a compute at each threshold; a f
 at threshold 0 and at another; a periodic search; a search on cal that waited for a command in flight.
 
 What was run: `python3 benches/logic.py` and `signoff sim signoff/macsum.toml logic --corner tt` (failures
-0, unknown_outputs 0; 5906 commands, 3812 results checked, 512 searches of which 209 periodic, 142
-resets in tb_logic; 250 resets in tb_reset; 17 s), with the model of commit 6128da6 on the model
-branch (an earlier cut of this bench also ran 0 and 0 with the model of 4a0807f); tb_logic alone at
-CAL_EVERY = 5 with seeds 7 to 10 as well (0 failures), and with the no-row bitline levels dv0 at 0.83
-and -0.41 mV (seeds 1 and 2, 0 failures); the fault sar_lsb_inverted through `signoff run ... --only
-faults` on a configuration with that fault alone (caught: failures 486). Each of these changes to a copy of ctrl or calib failed tb_logic (seeds 1 and 2,
-each tried once): SAR bit 0 kept on dec = 1; every SAR bit kept on dec = 1; popcount over 15 rows;
-max(P, T) left out of row_r; rows [T + 1, ref_t) cleared when T falls; ones written when T falls; no
-zero write after reset; outputs launched on the rising edge; trim launched on the rising edge; result
-sampled one edge early; held COMPUTE not fired; READ of the next row; one synchroniser stage; busy low
-during reference writes; a search started while a COMPUTE waits; the timer one edge short; cal taken as
-a level; the search's register on trim outside a search; the reference span one row long. And each of
-these failed tb_reset: row_x, result or the synchroniser left out of reset; calib's k or cal_q left out
-of reset. Not caught, and not an unknown output: tick or want left out of reset (neither reaches an
-output before it is known).
+0, unknown_outputs 0; 5906 commands, 3812 results checked, 512 searches of which 209 periodic, 142 resets
+in tb_logic; 250 resets in tb_reset; 17 s), with the model of commit 6128da6 on the model branch (an
+earlier cut of this bench also ran 0 and 0 with the model of 4a0807f); tb_logic alone at CAL_EVERY = 5
+with seeds 7 to 10 as well (0 failures), and with the no-row bitline levels dv0 at 0.83 and -0.41 mV
+(seeds 1 and 2, 0 failures); the fault sar_lsb_inverted through `signoff run ... --only faults` on a
+configuration with that fault alone (caught: failures 486).
+
+Each of these changes to a copy of ctrl or calib failed tb_logic (CAL_EVERY = 5, seeds 1 and 2, each tried
+once, with the model of 4a0807f; the three on the SAR and the code, the timer and cal as a level again
+with that of 6128da6): SAR bit 0 kept on dec = 1; every SAR bit kept on dec = 1; popcount over 15 rows;
+max(P, T) left out of row_r; rows [T + 1, ref_t) cleared when T falls; ones written when T falls; no zero
+write after reset; outputs launched on the rising edge; trim launched on the rising edge; result sampled
+one edge early; held COMPUTE not fired; READ of the next row; one synchroniser stage; busy low during
+reference writes; a search started while a COMPUTE waits; the timer one edge short; cal taken as a level;
+the search's register on trim outside a search; the reference span one row long. And each of these failed
+tb_reset: row_x, result or the synchroniser left out of reset; calib's k or cal_q left out of reset. Not
+caught, and not an unknown output: tick or want left out of reset (neither reaches an output before it is
+known).
 
 Failures met, with cause and fix:
 1. vvp crashed at start-up (Icarus 13): a queue declared inside an automatic function. Fix: fixed arrays
