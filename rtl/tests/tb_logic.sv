@@ -17,8 +17,8 @@
 // writes, reads, computes at every threshold (S = T - 1, T + 1 and T over
 // varied rows, with fired rows of weight 0), reference rewrites (threshold
 // up, down, repeated), cal requests (pulsed and held, also during a
-// search), idle stretches for the periodic search (CAL_EVERY, small), and
-// asynchronous resets in the middle of a write, a compute or read, a
+// search), idle stretches longer than 2^CAL_EVERY cycles for the periodic
+// search, and asynchronous resets in the middle of a write, a compute or read, a
 // reference write and a search.
 //
 // Scoreboard. Every READ and COMPUTE taken by ctrl gets its expected result
@@ -195,7 +195,7 @@ module tb_logic #(
         int          thr;
         int          row;
         logic        wd;
-        int          n;                    // CAL: edges high; RESET: ns after the take; IDLE: edges;
+        int          n;                    // CAL: edges high; RESET: ns after its edge (+ 0.3); IDLE: edges;
                                            // WRITE, READ, COMPUTE: edges of cal raised with it (0: none)
     } cmd_t;
     logic [$bits(cmd_t)-1:0] cq[$];
