@@ -88,9 +88,10 @@ not kept); the benches in benches/ are the runs that count.
   the same bench gives 1.171 and 0.910 pJ on the cells before attempt 2). Word lines 426 fJ, timing 322 fJ,
   sense amplifier 239 fJ, precharge 103 fJ. Kept: smallest step at ss_hot 16.74 -> 16.96 mV, at sf_cold
   17.37 -> 17.36 mV; largest step at ff_cold up 0.4 mV; cycle at ss_hot 8.50 -> 8.65 ns; disturb 0 at the five
-  corners; decide at ss_hot 0 wrong, and 0 wrong in mismatch samples 1, 11, 39 and 40 (least margins of the
-  last CI run: 4.85, 4.64, 5.44, 5.73 mV; now 5.59, 4.79, 5.85, 5.62 mV) (working runs, extracted sense
-  amplifier and precharge).
+  corners; decide at ss_hot 0 wrong (least margin 10.91 mV); 0 wrong in mismatch samples 1, 2, 11, 39 and 40
+  (the four least margins of the last CI run, samples 1, 11, 39 and 40: 4.85, 4.64, 5.44, 5.73 mV; now 5.58,
+  4.81, 5.84, 5.63 mV); column at ss_hot 0 errors (working runs, extracted sense amplifier and precharge;
+  the other 35 samples run in CI).
 - Floor, summed over every branch (a hand estimate from node capacitances at 1.2 V, not a run): word lines
   32 rows x (two access gates of 0.45 um2, about 4.4 fF, and 1 fF of wire) = 249 fJ; the bitline restore
   after S = 16 and T = 15 (86 fF over about 0.71 V in all) = 74 fJ; the sense amplifier's integrating nodes with
