@@ -93,3 +93,20 @@ def test_corner_table_bad(tmp_path):
         pd.corner_table(case("values_garbled.csv"))
     with pytest.raises(pd.DatasheetError):
         pd.corner_table(str(tmp_path / "values.csv"))
+
+
+def test_fill_block():
+    text = f"head\n{pd.BLOCK_BEGIN}\nold\n{pd.BLOCK_END}\ntail\n"
+    out = pd.fill_block(text, "| a |\n", "run X")
+    assert out.startswith("head\n" + pd.BLOCK_BEGIN)
+    assert "old" not in out and "| a |" in out and "From run X." in out
+    assert out.endswith(pd.BLOCK_END + "\ntail\n")
+    # again on its own output: the same
+    assert pd.fill_block(out, "| a |\n", "run X") == out
+
+
+@pytest.mark.parametrize("text", ["no markers", f"{pd.BLOCK_END}\n{pd.BLOCK_BEGIN}\n",
+                                  f"{pd.BLOCK_BEGIN}\n{pd.BLOCK_BEGIN}\n{pd.BLOCK_END}\n"])
+def test_fill_block_bad(text):
+    with pytest.raises(pd.DatasheetError):
+        pd.fill_block(text, "| a |\n", "run X")
