@@ -19,7 +19,8 @@ BUILT = {
     "pulldown": ("bitcell", "bitcell", ("XD1", "XD2"), "sg13_lv_nmos"),
     "pullup": ("bitcell", "bitcell", ("XU1", "XU2"), "sg13_lv_pmos"),
     "wl_nand_n": ("wl_driver", "wl_driver", ("XN1", "XN2"), "sg13_lv_nmos"),
-    "wl_nand_p": ("wl_driver", "wl_driver", ("XP1", "XP2"), "sg13_lv_pmos"),
+    "wl_nand_p": ("wl_driver", "wl_driver", ("XP1",), "sg13_lv_pmos"),       # on IN
+    "wl_nand_p_en": ("wl_driver", "wl_driver", ("XP2",), "sg13_lv_pmos"),    # on EN
     "wl_inv_n": ("wl_driver", "wl_driver", ("XN3",), "sg13_lv_nmos"),
     "wl_inv_p": ("wl_driver", "wl_driver", ("XP3",), "sg13_lv_pmos"),
     "bl_mim": ("precharge", "precharge", ("XC1", "XC2"), "cap_cmim"),

@@ -532,9 +532,11 @@ def as_built(t, kit, b):
                                                                                     built.geom(b["wl_inv_p"]))
     n_nand, p_nand = mos_row(t, E_CORNER, "nmos", built.geom(b["wl_nand_n"])), mos_row(t, E_CORNER, "pmos",
                                                                                        built.geom(b["wl_nand_p"]))
+    p_nand_en = mos_row(t, E_CORNER, "pmos", built.geom(b["wl_nand_p_en"]))
     c_inv_drain = n_inv["cjd_ff"] + p_inv["cjd_ff"] + 2 * (n_inv["cgdo_off_ff"] + p_inv["cgdo_off_ff"])
     c_inv_in = (n_inv["qg_fc"] + p_inv["qg_fc"]) / ve
-    c_nand_out = n_nand["cjd_ff"] + 2 * p_nand["cjd_ff"] + 2 * (n_nand["cgdo_off_ff"] + 2 * p_nand["cgdo_off_ff"])
+    c_nand_out = (n_nand["cjd_ff"] + p_nand["cjd_ff"] + p_nand_en["cjd_ff"]
+                  + 2 * (n_nand["cgdo_off_ff"] + p_nand["cgdo_off_ff"] + p_nand_en["cgdo_off_ff"]))
     e_wl = ROWS_FIRED_WORST * (ev["q_gates"] + (gen_column.C_WL + c_inv_drain) * 1e-15 * ve) * ve
     e_nand = ROWS_FIRED_WORST * (c_nand_out + c_inv_in) * 1e-15 * ve ** 2
     e_bl = COUNTS_WORST * ev["i_hi"][E_CORNER] * t_wl[E_CORNER] * ve
@@ -643,8 +645,9 @@ def report(t, kit, kit_path, b):
              f"{wl_text(b['wl_inv_n'])}, {wl_text(b['wl_inv_p'])} | {BUDGET['edges']} | slower 10-90 % edge of a "
              f"word line, {fc(ab['edge'], 1, '{:.0f}')} ps | " + verdict_max(edge_max, EDGE_MAX_PS, "ps", "{:.0f}")
              + " |")
-    L.append(f"| wl_driver | NAND2, {leaf_name(b['wl_nand_n'])}, {', '.join(b['wl_nand_p']['instances'])} | "
-             f"{wl_text(b['wl_nand_n'])}, {wl_text(b['wl_nand_p'])} | {BUDGET['e_nand']} | 32 x (NAND2 output "
+    L.append(f"| wl_driver | NAND2, {leaf_name(b['wl_nand_n'])}, {', '.join(b['wl_nand_p']['instances'])}, "
+             f"{', '.join(b['wl_nand_p_en']['instances'])} | {wl_text(b['wl_nand_n'])}, {wl_text(b['wl_nand_p'])} "
+             f"(IN), {wl_text(b['wl_nand_p_en'])} (EN) | {BUDGET['e_nand']} | 32 x (NAND2 output "
              f"drains {ab['c_nand_out']:.2f} fF + inverter input {ab['c_inv_in']:.2f} fF) x VDD^2 | "
              + verdict_max(ab["e_nand"] * 1e15, E_NAND_MAX_FJ, "fJ", "{:.0f}") + " |")
     if sa["built"] is None:
@@ -870,7 +873,7 @@ def report(t, kit, kit_path, b):
                  f"| {inv[c]['fo4']:.1f} | {pr_k['edge_rel'][c]:.0f} | {kc if kc is not None else 'none'} "
                  f"| {ka if ka is not None else 'none'} |")
     L += ["", f"**As built:** row driver NAND2 nmos {wl_text(b['wl_nand_n'])} (two in series), pmos "
-          f"{wl_text(b['wl_nand_p'])}; inverter nmos {wl_text(b['wl_inv_n'])}, pmos {wl_text(b['wl_inv_p'])} "
+          f"{wl_text(b['wl_nand_p'])} on IN, {wl_text(b['wl_nand_p_en'])} on EN; inverter nmos {wl_text(b['wl_inv_n'])}, pmos {wl_text(b['wl_inv_p'])} "
           f"(`{b['wl_inv_n']['file']}`); word-line load {ev['c_wl_ff']:.2f} fF at {E_CORNER} (both access gates "
           f"and {gen_column.C_WL:g} fF of wire). The pulse run of the built timing block (`cells/timing.sp`, "
           "replica " + wl_text(b["replica"]) + " um) into 32 built row drivers, all fired:", "",
@@ -896,6 +899,21 @@ def report(t, kit, kit_path, b):
     return "\n".join(L) + "\n"
 
 
+KIT_MISMATCH_REL = os.path.join("ihp-sg13g2", "libs.tech", "ngspice", "models", "sg13g2_moslv_mismatch.lib")
+
+
+def kit_path_text(path):
+    """The kit file's path as the report writes it: under $PDK_ROOT when it lies there, else relative to the
+    working folder, so no absolute path of this machine reaches the report."""
+    root = os.environ.get("PDK_ROOT")
+    full = os.path.realpath(path)
+    if root:
+        rel = os.path.relpath(full, os.path.realpath(root))
+        if not rel.startswith(os.pardir):
+            return "$PDK_ROOT/" + rel.replace(os.sep, "/")
+    return os.path.relpath(full).replace(os.sep, "/")
+
+
 def load_all(tables):
     names = ("mos_summary", "cell_read", "cell_hold", "cell_trip", "cell_mismatch", "inv_delay",
              "starved_delay", "bitline", "pulse")
@@ -907,10 +925,13 @@ def main(argv=None):
     ap.add_argument("--tables", default=os.path.join("design", "tables"))
     ap.add_argument("--out", default=os.path.join("design", "sizing.md"))
     ap.add_argument("--cells", default=built.CELLS, help="folder of the cell files (default cells/)")
-    ap.add_argument("--kit-mismatch", default=os.path.join(
-        os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models",
-        "sg13g2_moslv_mismatch.lib"))
+    ap.add_argument("--kit-mismatch", default=None,
+                    help="the kit's mismatch library (default: under $PDK_ROOT, which must then be set)")
     a = ap.parse_args(argv)
+    if a.kit_mismatch is None:
+        if not os.environ.get("PDK_ROOT"):
+            raise SystemExit("design/size.py: PDK_ROOT is not set (the kit's mismatch library is read under it)")
+        a.kit_mismatch = os.path.join(os.environ["PDK_ROOT"], KIT_MISMATCH_REL)
     kit = read_kit_mismatch(a.kit_mismatch)
     for k, v in KIT_MISMATCH_TYPED.items():
         if abs(kit[k] - v) > 1e-6 * abs(v):
@@ -921,7 +942,7 @@ def main(argv=None):
         raise SystemExit(f"design/size.py: {exc}") from None
     t = load_all(a.tables)
     check_tables_follow_cells(t, "s" + built.cells_fingerprint(cells_dir=a.cells))
-    text = report(t, kit, a.kit_mismatch, b)
+    text = report(t, kit, kit_path_text(a.kit_mismatch), b)
     with open(a.out, "w") as f:
         f.write(text)
     print(f"wrote {a.out}")

@@ -11,24 +11,24 @@ Built size from the cell file; the budget row it serves (the architecture's budg
 | leaf | device (cell file, instances) | built W/L um | budget it serves | figure from the tables | verdict |
 |---|---|---|---|---|---|
 | bitcell | access, `cells/bitcell.sp` XA1, XA2 | 0.15/3 | cell current mismatch sigma(I)/I <= 3 % at sf_cold, access, pull-down and current factor together | sigma(I)/I of the read stack with the built pull-down at sf_cold, 400-sample kit-mismatch Monte Carlo | **missed** by 0.09 points (3.09 %, 95 % bound 3.27 %) |
-| bitcell, precharge MIM, timing replica | access with `cells/precharge.sp` XC1, XC2 and `cells/timing.sp` XR1 | see rows | step per count at sense time >= 15 mV at the weakest corner, <= 30 mV at the strongest | I_cell x t_WL / C_BL per corner, smallest (bitline at 0.55 VDD) and largest (at VDD) | smallest met (17.5 mV against 15); largest met (28.1 mV against 30) |
-| same | same | see rows | swing at count 16 <= 0.45 VDD at every corner | 16 x mean step / VDD, largest over corners | met (0.330 VDD against 0.45) |
-| bitcell | access (word-line load) | 0.15/3 | energy, tt 1.2 V, worst pattern: word lines <= 300 fJ | 32 rows x (both access gates' charge + 1 fF wire + the built inverter's drain) x VDD | **missed** by 4 fJ (304 against 300) |
-| bitcell, timing replica | access with the built pulse | see rows | energy, tt 1.2 V, worst pattern: bitlines <= 50 fJ | 32 counts x I_cell x t_WL x VDD at tt | **missed** by 28 fJ (78 against 50) |
+| bitcell, precharge MIM, timing replica | access with `cells/precharge.sp` XC1, XC2 and `cells/timing.sp` XR1 | see rows | step per count at sense time >= 15 mV at the weakest corner, <= 30 mV at the strongest | I_cell x t_WL / C_BL per corner, smallest (bitline at 0.55 VDD) and largest (at VDD) | smallest met (22.6 mV against 15); largest **missed** by 5.5 mV (35.5 against 30) |
+| same | same | see rows | swing at count 16 <= 0.45 VDD at every corner | 16 x mean step / VDD, largest over corners | met (0.413 VDD against 0.45) |
+| bitcell | access (word-line load) | 0.15/3 | energy, tt 1.2 V, worst pattern: word lines <= 300 fJ | 32 rows x (both access gates' charge + 1 fF wire + the built inverter's drain) x VDD | met (290 fJ against 300) |
+| bitcell, timing replica | access with the built pulse | see rows | energy, tt 1.2 V, worst pattern: bitlines <= 50 fJ | 32 counts x I_cell x t_WL x VDD at tt | **missed** by 67 fJ (117 against 50) |
 | bitcell | pull-down, `cells/bitcell.sp` XD1, XD2 | 0.15/0.13 | cell stability under mismatch: read, write and disturb margins >= 4 sigma at fs_cold and sf_cold (read) | read bump (bitline at VDD, nominal) 28.1 mV at most, 0.061 of the lowest trip point | not judged (nominal static figure; under 0.2 of the trip point, the sizing's own criterion) |
 | bitcell | pull-up, `cells/bitcell.sp` XU1, XU2 | 0.15/1 | cell stability under mismatch: read, write and disturb margins >= 4 sigma at fs_cold and sf_cold (write, hold) | nominal static margins: write 0.002 V, hold 0.487 V at the worst corners; write-time estimate at sf_cold 1.34 ns | not judged (no mismatch margins in the tables) |
-| precharge | bitline MIM, `cells/precharge.sp` XC1, XC2 | 5.6/5.6 | step per count at sense time >= 15 mV at the weakest corner, <= 30 mV at the strongest (sets C_BL) | MIM 47.9 fF, whole BLB_C 86.1 fF at tt (AC run of the built leaves) | see the step row; precharge residue <= 0.5 mV after a count-16 cycle and after a full-swing write: not judged |
-| timing | replica, `cells/timing.sp` XR1 | 0.15/1.5 | t_WL >= 0.2 ns at the fastest corner | t_WL (word line at 50 %) tt 0.287, ss_hot 0.536, ff_cold 0.193, sf_cold 0.375, fs_cold 0.221 ns | **missed** by 0.007 ns (0.193 against 0.2) |
-| wl_driver | inverter, `cells/wl_driver.sp` XN3, XP3 | 0.3/0.13, 0.6/0.13 | word-line edges <= 30 ps | slower 10-90 % edge of a word line, tt 84, ss_hot 145, ff_cold 60, sf_cold 115, fs_cold 76 ps | **missed** by 115 ps (145 against 30) |
-| wl_driver | NAND2, `cells/wl_driver.sp` XN1, XN2, XP1, XP2 | 0.3/0.13, 0.3/0.13 | energy, tt 1.2 V, worst pattern: drivers' NAND nodes <= 40 fJ | 32 x (NAND2 output drains 1.18 fF + inverter input 1.25 fF) x VDD^2 | **missed** by 72 fJ (112 against 40) |
-| sense_amp | input pair, `cells/sense_amp.sp` XM1, XM2 | 10/0.2 (10 fingers) | pre-trim offset sigma <= 10 mV | the pair's own share: sqrt(2) sqrt(A_VT^2 + (A_beta ID/gm)^2) / sqrt(W L) at gm/ID = 12 /V, 3.92 mV | met for the pair's share; the latch, the trim and the input select are not judged |
-| sense_amp | same | same | input pair in moderate inversion, gm/ID >= 12 /V, from VDD down to VDD - 16 steps | largest current a side that keeps gm/ID >= 12 /V at a VDD common mode: tt 104, ss_hot 75, ff_cold 136, sf_cold 131, fs_cold 133 uA | not judged (the tail current at the start of integration is a transient figure the tables do not hold) |
+| precharge | bitline MIM, `cells/precharge.sp` XC1, XC2 | 5.6/5.6 | step per count at sense time >= 15 mV at the weakest corner, <= 30 mV at the strongest (sets C_BL) | MIM 47.9 fF, whole BLB_C 103.7 fF at tt (AC run of the built leaves) | see the step row; precharge residue <= 0.5 mV after a count-16 cycle and after a full-swing write: not judged |
+| timing | replica, `cells/timing.sp` XR1 | 0.15/1.5 | t_WL >= 0.2 ns at the fastest corner | t_WL (word line at 50 %) tt 0.432, ss_hot 0.808, ff_cold 0.298, sf_cold 0.552, fs_cold 0.337 ns | met (0.298 ns against 0.2) |
+| wl_driver | inverter, `cells/wl_driver.sp` XN3, XP3 | 0.22/0.13, 0.44/0.13 | word-line edges <= 30 ps | slower 10-90 % edge of a word line, tt 102, ss_hot 177, ff_cold 72, sf_cold 134, fs_cold 94 ps | **missed** by 147 ps (177 against 30) |
+| wl_driver | NAND2, `cells/wl_driver.sp` XN1, XN2, XP1, XP2 | 0.3/0.13, 0.3/0.13 (IN), 0.15/0.13 (EN) | energy, tt 1.2 V, worst pattern: drivers' NAND nodes <= 40 fJ | 32 x (NAND2 output drains 1.00 fF + inverter input 0.92 fF) x VDD^2 | **missed** by 49 fJ (89 against 40) |
+| sense_amp | input pair, `cells/sense_amp.sp` XM1, XM2 | 16/0.18 (16 fingers) | pre-trim offset sigma <= 10 mV | the pair's own share: sqrt(2) sqrt(A_VT^2 + (A_beta ID/gm)^2) / sqrt(W L) at gm/ID = 12 /V, 3.27 mV | met for the pair's share; the latch, the trim and the input select are not judged |
+| sense_amp | same | same | input pair in moderate inversion, gm/ID >= 12 /V, from VDD down to VDD - 16 steps | largest current a side that keeps gm/ID >= 12 /V at a VDD common mode: tt 172, ss_hot 128, ff_cold 221, sf_cold 215, fs_cold 217 uA | not judged (the tail current at the start of integration is a transient figure the tables do not hold) |
 
-Energy cross-check: the 32 built row drivers' own supply delivered 445 fJ over one pulse at tt in the pulse run (word lines, NAND nodes and crowbar current together), against 416 fJ from the tables' charges for word lines and NAND nodes (budgets 300 + 40 fJ).
+Energy cross-check: the 32 built row drivers' own supply delivered 404 fJ over one pulse at tt in the pulse run (word lines, NAND nodes and crowbar current together), against 378 fJ from the tables' charges for word lines and NAND nodes (budgets 300 + 40 fJ).
 
 ## What the tables cannot judge
 
-- Transient charge of the long access device. The on access device's gate charge from 0 to VDD is 4.2 fC at tt (tables), while one count takes I_cell x t_WL = 2.03 fC: the device's channel charge is 2.1 times the charge that the step counts. How much of it reaches the bitline at the word line's rise and fall, against a 0.19 to 0.54 ns pulse with edges of 60 to 145 ps, is a transient effect; the step above is I_cell (DC, bitline held) times the 50 % width of the word line, and only the step bench measures the real step.
+- Transient charge of the long access device. The on access device's gate charge from 0 to VDD is 4.2 fC at tt (tables), while one count takes I_cell x t_WL = 3.06 fC: the device's channel charge is 1.4 times the charge that the step counts. How much of it reaches the bitline at the word line's rise and fall, against a 0.30 to 0.81 ns pulse with edges of 72 to 177 ps, is a transient effect; the step above is I_cell (DC, bitline held) times the 50 % width of the word line, and only the step bench measures the real step.
 - The 10-90 % word-line edges are a sizeable share of the pulse, so the cell current does not flow for exactly the 50 % width; the table step takes it so.
 - Fired zero cells (charge sharing through their open access devices), bitline coupling, the sense amplifier's kickback at SAE: column effects, in the step, decide and disturb benches.
 - Cell stability under mismatch (read, write and disturb margins >= 4 sigma at fs_cold and sf_cold): the tables hold nominal static margins of half-cells only; a write in the whole cell also has the opposite side pulled up through its access device from the held-high bitline, which the static write margin leaves out.
@@ -36,7 +36,7 @@ Energy cross-check: the 32 built row drivers' own supply delivered 445 fJ over o
 
 ## Kit mismatch figures
 
-Read from `/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib`: the `.param` values that the kit's mismatch models apply to each device, as `agauss(0, value/sqrt(W L / um^2), 1)` for the threshold (delvto) and the current factor (factuo), and as an absolute sigma on W and L:
+Read from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib`: the `.param` values that the kit's mismatch models apply to each device, as `agauss(0, value/sqrt(W L / um^2), 1)` for the threshold (delvto) and the current factor (factuo), and as an absolute sigma on W and L:
 
 | parameter | read from the kit | typed in size.py |
 |---|---|---|
@@ -68,8 +68,8 @@ Read stack: bitline -> access (gate VDD) -> pull-down (gate VDD) -> ground. I_ce
 | 0.15/4 | 0.15/0.13 | 5.44 / 2.46 / 8.94 / 3.76 / 8.30 | 2.69 / 3.06 / 2.53 / 3.08 / 2.90 | 3.26 | 1.37 | 3.00 | 0.046 | 6.85 | 4 | 713 | 60 | 656 | 68 | starved, 1.28 | not sigma |
 | 0.15/4 | 0.3/0.13 | 5.46 / 2.48 / 9.00 / 3.77 / 8.35 | 2.73 / 3.20 / 2.20 / 3.15 / 3.05 | 3.34 | 1.37 | 3.00 | 0.036 | 6.85 | 4 | 713 | 60 | 656 | 68 | starved, 1.29 | not sigma |
 | 0.15/4 | 0.5/0.13 | 5.52 / 2.51 / 9.09 / 3.83 / 8.43 | 2.74 / 3.24 / 2.22 / 3.19 / 3.09 | 3.38 | 1.37 | 3.00 | 0.024 | 6.85 | 4 | 713 | 61 | 656 | 69 | starved, 1.29 | not sigma |
-| 0.15/8 | 0.3/0.13 | 2.84 / 1.31 / 4.65 / 2.01 / 4.33 | 3.08 / 3.03 / 2.82 / 2.95 / 2.61 | 3.12 | 0.96 | 2.84 | 0.019 | 12.57 | 8 | 1420 | 34 | 1140 | 38 | starved, 1.32 | not sigma |
-| 0.15/8 | 0.5/0.13 | 2.86 / 1.31 / 4.68 / 2.03 / 4.36 | 3.10 / 3.05 / 2.83 / 2.96 / 2.62 | 3.14 | 0.96 | 2.84 | 0.012 | 12.57 | 8 | 1420 | 34 | 1140 | 38 | starved, 1.32 | not sigma |
+| 0.15/8 | 0.3/0.13 | 2.84 / 1.31 / 4.65 / 2.01 / 4.33 | 3.08 / 3.03 / 2.82 / 2.95 / 2.61 | 3.12 | 0.96 | 2.84 | 0.019 | 12.57 | 8 | 1420 | 49 | 1140 | 56 | starved, 1.32 | not sigma |
+| 0.15/8 | 0.5/0.13 | 2.86 / 1.31 / 4.68 / 2.03 / 4.36 | 3.10 / 3.05 / 2.83 / 2.96 / 2.62 | 3.14 | 0.96 | 2.84 | 0.012 | 12.57 | 8 | 1420 | 49 | 1140 | 56 | starved, 1.32 | not sigma |
 | 0.2/2 | 0.15/0.13 | 13.24 / 5.92 / 21.73 / 8.85 / 20.23 | 2.19 / 2.73 / 1.65 / 2.66 / 2.46 | 2.82 | 1.71 | 2.64 | 0.116 | 4.94 | 3 | 514 | 144 | 535 | 162 | starved, 1.25 | all |
 | 0.2/2 | 0.3/0.13 | 13.42 / 6.00 / 22.13 / 8.96 / 20.55 | 2.29 / 2.51 / 1.84 / 2.60 / 2.27 | 2.75 | 1.71 | 2.64 | 0.091 | 4.94 | 3 | 514 | 147 | 535 | 165 | starved, 1.26 | all |
 | 0.2/2 | 0.5/0.13 | 13.79 / 6.20 / 22.73 / 9.34 / 21.11 | 2.35 / 2.57 / 1.87 / 2.66 / 2.34 | 2.82 | 1.71 | 2.64 | 0.059 | 4.94 | 3 | 514 | 151 | 535 | 170 | starved, 1.26 | all |
@@ -90,21 +90,21 @@ Read stack: bitline -> access (gate VDD) -> pull-down (gate VDD) -> ground. I_ce
 | 0.5/4 | 0.3/0.13 | 17.51 / 7.92 / 28.78 / 12.19 / 27.30 | 1.02 / 1.11 / 0.91 / 1.34 / 1.09 | 1.42 | 0.78 | 1.12 | 0.119 | 19.31 | 11 | 2064 | 189 | 1504 | 217 | starved, 1.26 | all |
 | 0.5/4 | 0.5/0.13 | 18.17 / 8.27 / 29.88 / 12.93 / 28.34 | 1.00 / 1.01 / 0.89 / 1.14 / 1.10 | 1.21 | 0.78 | 1.12 | 0.079 | 19.31 | 10 | 1953 | 198 | 1383 | 227 | starved, 1.26 | all |
 
-How the candidates are priced (the same way for every row, the built pair included; the built leaves' own figures follow below). The pulse is t_WL(c) = K t_unit(c), t_unit being either one starved inverter whose pull-down copies the read stack ('starved', its delay follows the cell current) or the kit inverter's FO4 delay ('chain'); the generator with the wider step window is used. The step window (at every corner: smallest step >= 15 mV with the bitline at 0.55 VDD, largest <= 30 mV with it at VDD, swing of 16 counts <= 0.45 VDD) bounds G = K / C_BL to [G_min, G_max]; G sits at the window's geometric centre, K is the smallest giving t_WL >= 0.2 ns at every corner, and C_BL = K / G, never below the bitline's own: the candidate's 16 cells plus the built bitline without its cells and MIM (36.1 fF at sf_cold: wires, precharge, write driver and sense-amplifier input, from the AC run of the built leaves). Bitline energy is 32 counts x I_cell x t_WL x VDD at tt (the worst pattern discharges BLB_C 16, BLB_R 15 and BL_R 1 counts) and does not depend on C_BL. Word-line energy is 32 rows x (gate charge of the on and the off access device + wire + k x the driver's drain) x VDD; NAND energy is 32 x (k x the inverter input + the NAND2 output's drains) x VDD^2, drains and gates from the tables. k is the word-line inverter in kit inv_1 units meeting the edge budget (below).
+How the candidates are priced (the same way for every row, the built pair included; the built leaves' own figures follow below). The pulse is t_WL(c) = K t_unit(c), t_unit being either one starved inverter whose pull-down copies the read stack ('starved', its delay follows the cell current) or the kit inverter's FO4 delay ('chain'); the generator with the wider step window is used. The step window (at every corner: smallest step >= 15 mV with the bitline at 0.55 VDD, largest <= 30 mV with it at VDD, swing of 16 counts <= 0.45 VDD) bounds G = K / C_BL to [G_min, G_max]; G sits at the window's geometric centre, K is the smallest giving t_WL >= 0.2 ns at every corner, and C_BL = K / G, never below the bitline's own: the candidate's 16 cells plus the built bitline without its cells and MIM (53.6 fF at sf_cold: wires, precharge, write driver and sense-amplifier input, from the AC run of the built leaves). Bitline energy is 32 counts x I_cell x t_WL x VDD at tt (the worst pattern discharges BLB_C 16, BLB_R 15 and BL_R 1 counts) and does not depend on C_BL. Word-line energy is 32 rows x (gate charge of the on and the off access device + wire + k x the driver's drain) x VDD; NAND energy is 32 x (k x the inverter input + the NAND2 output's drains) x VDD^2, drains and gates from the tables. k is the word-line inverter in kit inv_1 units meeting the edge budget (below).
 
 ### As built: access 0.15/3 um with pull-down 0.15/0.13 um
 
 - sigma(I)/I: tt 2.84, ss_hot 3.00, ff_cold 2.30, sf_cold 3.09, fs_cold 2.75 %; at sf_cold from 400 samples, upper 95 % bound 3.27 % (budget 3 %). Pelgrom by hand for the access device alone: 1.59 % (threshold and current factor), 3.11 % with the kit's W and L sigmas.
 - I_cell, bitline at VDD: tt 7.08, ss_hot 3.19, ff_cold 11.65, sf_cold 4.82, fs_cold 10.79 uA; at 0.55 VDD: tt 6.56, ss_hot 2.99, ff_cold 10.69, sf_cold 4.61, fs_cold 10.03 uA.
 - Read bump: tt 20.9, ss_hot 16.4, ff_cold 28.1, sf_cold 20.0, fs_cold 25.8 mV (0.061 of the lowest trip point).
-- Bitline BLB_C as built (AC run of the built leaves at 1 MHz, bitline at VDD): tt 86.1, ss_hot 92.5, ff_cold 80.0, sf_cold 86.2, fs_cold 86.1 fF; at 0.55 VDD tt 85.7, ss_hot 91.5, ff_cold 79.8, sf_cold 85.4, fs_cold 85.8 fF; of which the MIM tt 47.9, ss_hot 52.7, ff_cold 43.2, sf_cold 47.9, fs_cold 47.9 fF. BLB_R: tt 86.1, ss_hot 92.5, ff_cold 80.0, sf_cold 86.2, fs_cold 86.1 fF.
-- Pulse as built (word line at 50 %): tt 0.287, ss_hot 0.536, ff_cold 0.193, sf_cold 0.375, fs_cold 0.221 ns.
-- Steps the tables give, I_cell x t_WL / C_BL (largest, bitline at VDD / smallest, at 0.55 VDD): tt 23.6/22.0, ss_hot 18.5/17.5, ff_cold 28.1/25.8, sf_cold 21.0/20.2, fs_cold 27.7/25.8 mV; spread over corners 1.60. Swing at count 16: tt 0.304, ss_hot 0.288, ff_cold 0.327, sf_cold 0.330, fs_cold 0.325 VDD.
-- Energy at tt, worst pattern: word lines 304 fJ (budget 300), bitlines 78 fJ (budget 50), NAND nodes 112 fJ (budget 40).
+- Bitline BLB_C as built (AC run of the built leaves at 1 MHz, bitline at VDD): tt 103.7, ss_hot 109.9, ff_cold 97.9, sf_cold 103.8, fs_cold 103.7 fF; at 0.55 VDD tt 102.6, ss_hot 107.1, ff_cold 97.7, sf_cold 101.4, fs_cold 103.1 fF; of which the MIM tt 47.9, ss_hot 52.7, ff_cold 43.2, sf_cold 47.9, fs_cold 47.9 fF. BLB_R: tt 103.7, ss_hot 109.9, ff_cold 97.9, sf_cold 103.8, fs_cold 103.7 fF.
+- Pulse as built (word line at 50 %): tt 0.432, ss_hot 0.808, ff_cold 0.298, sf_cold 0.552, fs_cold 0.337 ns.
+- Steps the tables give, I_cell x t_WL / C_BL (largest, bitline at VDD / smallest, at 0.55 VDD): tt 29.5/27.6, ss_hot 23.4/22.6, ff_cold 35.5/32.6, sf_cold 25.6/25.1, fs_cold 35.1/32.7 mV; spread over corners 1.57. Swing at count 16: tt 0.381, ss_hot 0.368, ff_cold 0.413, sf_cold 0.406, fs_cold 0.411 VDD.
+- Energy at tt, worst pattern: word lines 290 fJ (budget 300), bitlines 117 fJ (budget 50), NAND nodes 89 fJ (budget 40).
 
 ### The tables' best candidate against the built size
 
-The lowest-energy pair that meets every criterion of the candidate table is access 0.2/2 with pull-down 0.15/0.13. Priced the same way as the built pair's row (a row driver of k x inv_1 that meets the candidates' edge budget, the pulse generator with the wider step window), it gains matching: sigma(I)/I 2.66 % at sf_cold (bound 2.82 %) against 3.09 % (bound 3.27 %). Its energies differ from the built pair's by word lines -133 fJ, bitlines +66 fJ, NAND nodes -121 fJ (total -188 fJ at tt). Its cell current is 1.9 times the built one's at tt, so it needs a bitline of 162 fF, 1.9 times the built 86 fF (a MIM of about 123 fF, 9.0 um square, per bitline, against the built 48 fF), and each count takes that much more charge. The built pair, priced this way, misses: sigma; as built (its own row driver and replica pulse, above) it spends 304 + 78 + 112 fJ (word lines, bitlines, NAND nodes), with word-line edges outside the budget.
+The lowest-energy pair that meets every criterion of the candidate table is access 0.2/2 with pull-down 0.15/0.13. Priced the same way as the built pair's row (a row driver of k x inv_1 that meets the candidates' edge budget, the pulse generator with the wider step window), it gains matching: sigma(I)/I 2.66 % at sf_cold (bound 2.82 %) against 3.09 % (bound 3.27 %). Its energies differ from the built pair's by word lines -133 fJ, bitlines +66 fJ, NAND nodes -121 fJ (total -188 fJ at tt). Its cell current is 1.9 times the built one's at tt, so it needs a bitline of 162 fF, 1.6 times the built 104 fF (a MIM of about 105 fF, 8.4 um square, per bitline, against the built 48 fF), and each count takes that much more charge. The built pair, priced this way, misses: sigma; as built (its own row driver and replica pulse, above) it spends 290 + 117 + 89 fJ (word lines, bitlines, NAND nodes), with word-line edges outside the budget.
 
 Energy budgets that no candidate meets: word lines, bitlines, NAND nodes (among the candidates that match). At VGS = VDD even a long access device carries microamps, so with a pulse of at least 0.2 ns each count takes I_cell x t_WL of charge, and the bitline energy is that charge times VDD whatever C_BL is; only a weaker cell (longer, so more word-line charge) or a shorter pulse lowers it, and matching sets a floor on W (the kit's 4 nm width sigma) and on W L. This is the plan's main tension, word-line energy against matching.
 
@@ -131,6 +131,7 @@ Largest current density (uA/um) at which gm/ID is still >= 12 /V (nmos W = 1 um,
 | L um | tt | ss_hot | ff_cold | sf_cold | fs_cold |
 |---|---|---|---|---|---|
 | 0.13 | 11.43 | 9.73 | 13.55 | 13.96 | 13.43 |
+| 0.18 | 10.76 | 8.03 | 13.81 | 13.41 | 13.56 |
 | 0.2 | 10.39 | 7.52 | 13.59 | 13.05 | 13.32 |
 | 0.35 | 7.67 | 5.03 | 10.75 | 10.09 | 10.52 |
 | 0.5 | 5.88 | 3.72 | 8.48 | 7.93 | 8.29 |
@@ -139,7 +140,7 @@ Largest current density (uA/um) at which gm/ID is still >= 12 /V (nmos W = 1 um,
 
 Offset of the pair: sigma = sqrt(2) sqrt(A_VT^2 + (A_beta ID/gm)^2) / sqrt(W L) with ID/gm = 1/12 V needs W L = 0.31 um^2 a device for 10 mV and 3.42 um^2 for 3 mV.
 
-**As built: input pair 10/0.2 (10 fingers) um a side** (`cells/sense_amp.sp` XM1, XM2): W L = 2.00 um^2 a device, pair sigma 3.92 mV from the kit's figures (the pre-trim budget is 10 mV for the whole sense amplifier; the latch's and the input select's shares are not in the tables). gm/ID >= 12 /V at a VDD common mode holds up to tt 104, ss_hot 75, ff_cold 136, sf_cold 131, fs_cold 133 uA a side (least at ss_hot); whether the tail's current at the start of integration stays below that is a transient figure, not in the tables. Its gate is 28.0 fF at VDD, part of the bitline capacitance above.
+**As built: input pair 16/0.18 (16 fingers) um a side** (`cells/sense_amp.sp` XM1, XM2): W L = 2.88 um^2 a device, pair sigma 3.27 mV from the kit's figures (the pre-trim budget is 10 mV for the whole sense amplifier; the latch's and the input select's shares are not in the tables). gm/ID >= 12 /V at a VDD common mode holds up to tt 172, ss_hot 128, ff_cold 221, sf_cold 215, fs_cold 217 uA a side (least at ss_hot); whether the tail's current at the start of integration stays below that is a transient figure, not in the tables. Its gate is 41.1 fF at VDD, part of the bitline capacitance above.
 
 ## Word-line driver and WLEN pulse
 
@@ -153,17 +154,17 @@ Kit inverter sg13g2_inv_1 (the unit the candidates are priced in): input capacit
 | sf_cold | 2.57 | 2.45 | 9.6 | 12.54 | 70.2 | 51 | 2 | 4 |
 | fs_cold | 2.66 | 2.38 | 16.8 | 7.88 | 40.0 | 31 | 3 | 3 |
 
-**As built:** row driver NAND2 nmos 0.3/0.13 (two in series), pmos 0.3/0.13; inverter nmos 0.3/0.13, pmos 0.6/0.13 (`cells/wl_driver.sp`); word-line load 5.43 fF at tt (both access gates and 1 fF of wire). The pulse run of the built timing block (`cells/timing.sp`, replica 0.15/1.5 um) into 32 built row drivers, all fired:
+**As built:** row driver NAND2 nmos 0.3/0.13 (two in series), pmos 0.3/0.13 on IN, 0.15/0.13 on EN; inverter nmos 0.22/0.13, pmos 0.44/0.13 (`cells/wl_driver.sp`); word-line load 5.43 fF at tt (both access gates and 1 fF of wire). The pulse run of the built timing block (`cells/timing.sp`, replica 0.15/1.5 um) into 32 built row drivers, all fired:
 
 | corner | t_WL ns (word line, 50 %) | WLEN width ns | WL rise ps | WL fall ps | clock to WL ps | row drivers' energy fJ |
 |---|---|---|---|---|---|---|
-| tt | 0.287 | 0.285 | 84 | 76 | 620 | 445 |
-| ss_hot | 0.536 | 0.541 | 145 | 140 | 1182 | 294 |
-| ff_cold | 0.193 | 0.188 | 60 | 55 | 426 | 564 |
-| sf_cold | 0.375 | 0.380 | 103 | 115 | 950 | 294 |
-| fs_cold | 0.221 | 0.217 | 76 | 61 | 513 | 553 |
+| tt | 0.432 | 0.421 | 102 | 90 | 623 | 404 |
+| ss_hot | 0.808 | 0.785 | 177 | 167 | 1195 | 266 |
+| ff_cold | 0.298 | 0.285 | 72 | 66 | 426 | 514 |
+| sf_cold | 0.552 | 0.548 | 121 | 134 | 952 | 265 |
+| fs_cold | 0.337 | 0.324 | 94 | 71 | 517 | 503 |
 
-Edges: the budget is 30 ps; the built inverter gives 60 to 145 ps. By the kit inverter's fit, 30 ps into this word line at every corner takes tt 4, ss_hot 14, ff_cold 2, sf_cold 4, fs_cold 4 x inv_1 (nmos 0.74/0.13, pmos 1.12/0.13 each), whose extra drain and input charge the energy rows would pay.
+Edges: the budget is 30 ps; the built inverter gives 72 to 177 ps. By the kit inverter's fit, 30 ps into this word line at every corner takes tt 4, ss_hot 14, ff_cold 2, sf_cold 4, fs_cold 4 x inv_1 (nmos 0.74/0.13, pmos 1.12/0.13 each), whose extra drain and input charge the energy rows would pay.
 
 ## Kit inverter delay against fan-out (ps, 50 % crossings, mean of both edges)
 
