@@ -1,16 +1,17 @@
 * logic_smoke: the logic (macsum_ctrl + harness) in d_cosim with its bridges and kit inverters, standalone
 * A plain ngspice deck, run by `make logic-smoke` (mk/rtl.mk), which builds build/rtl/macsum_cosim.vvp
 * and the program build/rtl/smoke.prog (benches/program.py smoke) and runs this deck in build/rtl/smoke
-* with $ROOT replaced by the project's root. No column: a stand-in for DEC, a kit and2 of trim bits 5
-* and 4, gives the search a known answer: it keeps bit 5 (100000 decides 0), clears bit 4 (110000
-* decides 1) and keeps bits 3..0, so the code is 101111 = 47, after which every decision is 0, as the
-* program expects. Figures: smoke_errors (0), smoke_done (1), smoke_caldone (1), smoke_trim (47),
-* smoke_tcq_ns (clk fall to t5 rise at the first trial: the bridges' delay plus the kit inverter's).
+* with $ROOT replaced by the project's root and $PDK_ROOT by the kit's folder. No column: a stand-in
+* for DEC, a kit and2 of trim bits 5 and 4, gives the search a known answer: it keeps bit 5 (100000
+* decides 0), clears bit 4 (110000 decides 1) and keeps bits 3..0, so the code is 101111 = 47, after
+* which every decision is 0, as the program expects. Figures: smoke_errors (0), smoke_done (1),
+* smoke_caldone (1), smoke_trim (47), smoke_tcq_ns (clk fall to t5 rise at the first trial: the
+* bridges' delay plus the kit inverter's).
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd=1.2
 .param tclk=8n

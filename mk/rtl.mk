@@ -1,5 +1,7 @@
-# mk/rtl.mk: the logic (rtl/) and its d_cosim bridge into ngspice. Included by the top Makefile;
-# every path is relative to the project's root, where make runs.
+# Logic and its d_cosim bridge
+#
+# The logic (rtl/) and its bridge into ngspice. Included by the top Makefile; every path is relative to
+# the project's root, where make runs.
 #   make rtl          build/rtl/macsum_cosim.vvp (harness + ctrl + calib, for d_cosim, CAL_EVERY at
 #                     ctrl's default), build/rtl/macsum_cosim_cal5.vvp (CAL_EVERY = 5, the column
 #                     bench's: a periodic search every 32 cycles) and the harness program of the
@@ -80,11 +82,14 @@ rtl-synth: $(RTL_SRC)
 	  check -assert; select -assert-none t:\$$*latch* t:\$$_DLATCH* t:\$$_SR_*; tee -o $(RTL_BUILD)/synth_stat.txt stat"
 	@grep -E '^ +[0-9]+ +cells$$' $(RTL_BUILD)/synth_stat.txt | head -n 1
 
-# The deck runs in its own folder (ngspice's progress lines end in a carriage return), with $ROOT as the relative path back to the project and a
-# .spiceinit that loads the kit's compiled models on one thread.
+# The deck runs in its own folder (ngspice's progress lines end in a carriage return), with $ROOT as the
+# relative path back to the project, $PDK_ROOT as the kit's folder and a .spiceinit that loads the kit's
+# compiled models on one thread.
 logic-smoke: rtl
+	@test -n "$(PDK_ROOT)" || { echo "logic-smoke: PDK_ROOT is not set"; exit 2; }
 	@mkdir -p $(RTL_BUILD)/smoke
-	sed 's|\$$ROOT|../../..|g' benches/logic_smoke.sp > $(RTL_BUILD)/smoke/logic_smoke.sp
+	sed -e 's|\$$PDK_ROOT|$(PDK_ROOT)|g' -e 's|\$$ROOT|../../..|g' benches/logic_smoke.sp \
+	  > $(RTL_BUILD)/smoke/logic_smoke.sp
 	printf 'set num_threads=1\n' > $(RTL_BUILD)/smoke/.spiceinit
 	for f in $(RTL_OSDI); do echo "osdi $$f" >> $(RTL_BUILD)/smoke/.spiceinit; done
 	cd $(RTL_BUILD)/smoke && $(NGSPICE) -b logic_smoke.sp > run.log 2>&1 || { tail -n 30 run.log; exit 1; }
