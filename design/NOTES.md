@@ -42,19 +42,35 @@ machine (ngspice 45, the kit's PSP models via OSDI).
    faster); up to 1300 stacks a Monte Carlo deck; the built pull-down is paired with the six access devices
    near the built one only. The sweep then took 2 min 30 s with the machine's load average near 11.
 
+8. **The sweep stopped on the row driver's NAND PMOS.** design/built.py read XP1 and XP2 of
+   cells/wl_driver.sp as a matched pair, and the cell now has 0.3 um on IN and 0.15 um on EN. Fix: two
+   leaves (wl_nand_p on IN, wl_nand_p_en on EN), both priced in the NAND node's charge.
+
+9. **Bitline decks failed once the sense amplifier had its rhigh bias resistor.** ngspice stopped on
+   "unknown subckt ... rhigh", then on "Unable to find definition of model ... rmod_rhigh". Cause: the decks
+   loaded neither the kit's resistor corner library nor its resistor model binary. Fix: the bitline and pulse
+   decks load cornerRES.lib at the corner's resistor section (wcs at ss_hot, bcs at ff_cold, typ elsewhere)
+   and every deck's .spiceinit loads r3_cmc.osdi. The whole sweep then took 1 min 50 s on two processes
+   (2026-12-25, load average near 8).
+
 ## Design findings the tables show (not failures of the scripts; see sizing.md for the figures)
 
-- The built bitline is larger than the cell comments say: the AC run of the built leaves gives about 86 fF
-  for BLB_C at tt, of which the MIM is 48 fF and the sense amplifier's input (its 10/0.2 pair's gate through
-  the input select) about 18 fF (a scratch run of the same deck without the sense amplifier gave
-  68.5 fF).
-- The built word-line edges are 60 to 145 ps (10-90 %) against the 30 ps budget: the 0.3/0.6 um inverter
-  into two 0.45 um^2 access gates and 1 fF of wire.
-- The built pulse is 0.193 ns at ff_cold, 7 ps under the 0.2 ns floor.
-- The built read stack's sigma(I)/I at sf_cold is 3.09 % (95 % bound 3.27 %), just over the 3 % budget;
-  0.2/2 um access devices with the built pull-down would meet it (2.66 %) with a bitline about twice as large.
+Figures from the `make design-tables` run of 2026-12-25 (schematic, nominal devices unless it says Monte Carlo).
+
+- The built bitline is larger than the cell comments say: the AC run of the built leaves gives about 104 fF
+  for BLB_C at tt, of which the MIM is 48 fF (86 fF before the sense amplifier's 16/0.18 pair and 3u/6u input
+  gates; then a scratch run of the same deck without the sense amplifier gave 68.5 fF).
+- The built word-line edges are 72 to 177 ps (the slower 10-90 % edge at each corner) against the 30 ps
+  budget: the 0.22/0.44 um inverter into two 0.45 um^2 access gates and 1 fF of wire (60 to 145 ps with the
+  0.3/0.6 um inverter before).
+- The built pulse is 0.298 ns at ff_cold, over the 0.2 ns floor (0.193 ns before the timing block's XCN on
+  the replica node); with it the largest step is 35.5 mV at ff_cold, over the 30 mV bound.
+- The built read stack's sigma(I)/I at sf_cold is 3.09 % (400-sample Monte Carlo, 95 % bound 3.27 %), just
+  over the 3 % budget; 0.2/2 um access devices with the built pull-down would meet it (2.66 %) with a bitline
+  1.6 times as large.
 - With the built 0.15/1 pull-up, the half-cell static write margin is 2 mV at ff_cold (the node left by a
   static write sits just under the trip point); the whole cell's write is helped by the opposite side, which
   the half-cell does not model, and only a write transient under mismatch can judge it.
-- The energy budgets for word lines, bitlines and the drivers' NAND nodes are not met by any candidate that
-  matches, nor by the built leaves; they need a decision at plan level.
+- Energy at tt from the tables' charges: word lines 290 fJ (budget 300, met), bitlines 117 fJ (budget 50) and
+  the drivers' NAND nodes 89 fJ (budget 40). No candidate that matches meets all three budgets (sizing.md);
+  they need a decision at plan level.
