@@ -1,6 +1,6 @@
 * bias: start-up of the sense amplifier's bias
-* Three copies of sense_amp, SAE low: supply ramped from 0 in 1 us, in 10 us, and held at VDD from the start
-* (its operating point is the reference). Read at 11 us, 1 us after the slower ramp ends.
+* How it works: three copies of sense_amp, SAE low: supply ramped from 0 in 1 us, in 10 us, and held at VDD
+* from the start (its operating point is the reference). Read at 11 us, 1 us after the slower ramp ends.
 VA va 0 PWL(0 0 1u {vdd})
 VB vb 0 PWL(0 0 10u {vdd})
 VC vc 0 {vdd}

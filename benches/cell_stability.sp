@@ -1,5 +1,5 @@
 * Bitcell stability margins
-* One bitcell alone with the column's access conditions, for runs under mismatch (one cell a sample).
+* How it works: one bitcell alone with the column's access conditions, for runs under mismatch (one cell a sample).
 * read     word line high, both bitlines at precharge (VDD): N-curve of each storage node (a source forcing
 *          the node, its current against its level); the margin of the stored low node is the distance from
 *          its stable level to the trip point, the smaller of the two sides.

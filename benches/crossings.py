@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Crossings record: reads the runs of mk/crossings.mk and writes one section of doc/crossings.md.
+"""Crossings record
+
+Reads the runs of mk/crossings.mk and writes one section of doc/crossings.md.
 
 Subcommands, each reading the folders that `signoff sim --out DIR` left (DIR/spec/BENCH/WHERE/ with run.sp and
 run.log for a deck, header.spice and command.log for a command) and rewriting its own section of the record:

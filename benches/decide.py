@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Decide bench (a signoff command bench): the whole column with the logic in d_cosim, S = T - 1 and T + 1.
+"""Decide bench
+
+A signoff command bench: the whole column with the logic in d_cosim, S = T - 1 and T + 1.
 
 One run is one corner or one mismatch sample. A run at a corner (SIGNOFF_SEED empty) simulates the full deck,
 benches/decide.sp: S = T - 1 and T + 1 for every T = 1..15, 30 decisions. A mismatch sample (SIGNOFF_SEED set)

@@ -1,7 +1,7 @@
 * MIM capacitor check
-* The kit's cap_cmim of the precharge (5.6 x 5.6 um) in AC at 100 kHz and 0 V bias, the kit's measurement
-* condition for its area and perimeter capacitance. The capacitance is read from the imaginary part of the
-* current; benches/crossings.py compares it with the documented value at the run's cap corner and temperature.
+* How it works: the kit's cap_cmim of the precharge (5.6 x 5.6 um) in AC at 100 kHz and 0 V bias, the kit's
+* measurement condition for its area and perimeter capacitance. The capacitance is read from the imaginary part of
+* the current; benches/crossings.py compares it with the documented value at the run's cap corner and temperature.
 * A second capacitor of twice the side separates the area and perimeter parts; a third, biased at the supply
 * (a precharged bitline's level), shows any voltage dependence.
 .param side=5.6u

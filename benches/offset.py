@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Offset bench of the sense amplifier (a signoff command bench).
+"""Offset bench
+
+The sense amplifier's offset, trim and drift (a signoff command bench).
 
 One run is one corner or one mismatch sample: every simulation of the run goes through ONE ngspice process in
 pipe mode, so the mismatch draw stays the same. Each decision is one short transient: both inputs start at VDD,

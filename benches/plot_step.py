@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Plot the step bench: bitline voltage at sense time against count, and the step per count.
+"""Step plot
+
+Plots the step bench: bitline voltage at sense time against count, and the step per count.
 
 Usage: python3 benches/plot_step.py RUN_LOG OUT_PNG [--corner CORNER]
 

@@ -1,11 +1,11 @@
 * Sense amplifier noise estimate
-* ngspice has no periodic noise analysis, so this is an estimate from .noise. The first stage is frozen at its
-* operating point in the middle of integration: SAE high, both inputs at the count's level, the integration
-* nodes XP, XN and the latch nodes OP, ON held at the mean levels that a transient finds there, through large
-* inductors (a short for the operating point, open at the frequencies of the analysis). The output noise
-* between XP and XN is referred to INP through the pair's gain (ngspice's input noise) and integrated from
-* 1 Hz to the integrating stage's bandwidth 1 / (2 t_int), t_int the time from SAE rising to the latch nodes
-* falling by a tenth of VDD at equal inputs, code 32.
+* How it works: ngspice has no periodic noise analysis, so this is an estimate from .noise. The first stage is
+* frozen at its operating point in the middle of integration: SAE high, both inputs at the count's level, the
+* integration nodes XP, XN and the latch nodes OP, ON held at the mean levels that a transient finds there, through
+* large inductors (a short for the operating point, open at the frequencies of the analysis). The output noise
+* between XP and XN is referred to INP through the pair's gain (ngspice's input noise) and integrated from 1 Hz to
+* the integrating stage's bandwidth 1 / (2 t_int), t_int the time from SAE rising to the latch nodes falling by a
+* tenth of VDD at equal inputs, code 32.
 .param cnt=0
 * count n: inputs at VDD - n steps, step = min(30 mV, 0.45 VDD / 16) as in the offset bench
 .param ncount={cnt}

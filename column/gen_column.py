@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Types out column/column.sp, the regular netlist of the macsum-latch column (32 cells and periphery).
+"""Column netlist
+
+Types out column/column.sp, the regular netlist of the macsum-latch column (32 cells and periphery).
 
 Run: python3 column/gen_column.py > column/column.sp
      python3 column/gen_column.py --split > column/column_split.sp

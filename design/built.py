@@ -1,5 +1,7 @@
-"""The leaves' devices as built: read from the hand-written cells (cells/*.sp), so the sizing report and the
-sweep follow the cells and cannot drift from them.
+"""Leaves as built
+
+The leaves' devices are read from the hand-written cells (cells/*.sp), so the sizing report and the sweep
+follow the cells and cannot drift from them.
 
 BUILT names, for each leaf device the sizing report speaks of, the cell file, the subcircuit and the instances
 that hold it (a matched pair lists both, and they must agree). read_built() parses them and raises BuiltError

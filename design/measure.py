@@ -1,4 +1,6 @@
-"""Pure measurement functions for the design tables.
+"""Table measurements
+
+Pure measurement functions for the design tables.
 
 Everything here takes arrays (or a file path, for the reader) and returns numbers; nothing runs a simulator.
 Every function raises ValueError on an input it cannot measure (missing file, garbled line, no crossing,

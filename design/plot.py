@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Plot the design tables' main curves into small PNGs (design/plots/).
+"""Design plots
+
+Plots the design tables' main curves into small PNGs (design/plots/).
 
   gmid.png          gm/ID against ID/W, nmos and pmos, W = 1 um, |VDS| = VDD/2, tt, one curve per L
   cell_current.png  read-stack current per corner and its kit-mismatch sigma at sf_cold, per access size

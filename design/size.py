@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Report the column's leaves as built against their budgets, with the design tables behind them, in
+"""Sizing report
+
+Reports the column's leaves as built against their budgets, with the design tables behind them, in
 design/sizing.md.
 
 The built sizes are read from the cells themselves (design/built.py parses cells/*.sp and stops on a device

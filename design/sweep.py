@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Write and run the ngspice sweeps behind the design tables, and write design/tables/*.csv.
+"""Design-table sweeps
+
+Writes and runs the ngspice sweeps behind the design tables, and writes design/tables/*.csv.
 
 Decks per corner (one ngspice process each, one thread, at most --jobs at a time):
   mos_<corner>   DC sweep of the gate (5 mV steps, 0 to VDD) of sg13_lv_nmos and sg13_lv_pmos at

@@ -1,5 +1,7 @@
-# Runs outside CI, recorded in doc/crossings.md (included by the Makefile, or `make -f mk/crossings.mk TARGET`
-# from the repository root). Each target reruns its simulations into build/crossings/ and rewrites its own
+# Crossings: runs outside CI
+#
+# Recorded in doc/crossings.md (included by the Makefile, or `make -f mk/crossings.mk TARGET` from the
+# repository root). Each target reruns its simulations into build/crossings/ and rewrites its own
 # section of doc/crossings.md through benches/crossings.py, failures too; it exits non-zero when a run could not
 # run or a figure could not be read.
 #   crossings       each block's shortest bench (bias, offset, step, disturb, cycle) at ss 1.0 V -20 C and at

@@ -1,5 +1,7 @@
-# Design tables and leaf sizing (design/). Include from the top Makefile, or run `make -f mk/design.mk TARGET`
-# from the repository root. Paths are relative to the root.
+# Design tables and sizing
+#
+# The design/ folder. Include from the top Makefile, or run `make -f mk/design.mk TARGET` from the
+# repository root. Paths are relative to the root.
 #   design-tables  ngspice sweeps (at most 2 runs at once, one thread each) -> design/tables/*.csv; reads the
 #                  built sizes from cells/*.sp and includes some cells, so rerun it after a cell changes
 #   design-size    the leaves as built (cells/*.sp) against their budgets, from the tables -> design/sizing.md;

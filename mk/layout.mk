@@ -1,4 +1,6 @@
-# Drawn cells (included by the Makefile). Run from the project's root.
+# Drawn cells
+#
+# Included by the Makefile. Run from the project's root.
 #   make layout              draw every cell with gdstk into build/layout/<cell>.gds (layout/draw.py)
 #   make layout-lvs-klayout  the kit's KLayout LVS deck on each drawn cell against its schematic; fails on a
 #                            mismatch or a missing report (layout/klayout_lvs.py)

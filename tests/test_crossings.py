@@ -1,4 +1,6 @@
-"""Tests of benches/crossings.py: header and figure parsing, the documented MIM value, margin statistics and
+"""Crossings record tests
+
+Tests of benches/crossings.py: header and figure parsing, the documented MIM value, margin statistics and
 worst picking, the record's sections, and missing or garbled runs, which must fail."""
 import shutil
 import sys

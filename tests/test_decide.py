@@ -1,4 +1,6 @@
-"""Tests of benches/decide.py: the deck chosen for a corner and for a mismatch sample, the run's deck, the
+"""Decide bench tests
+
+Tests of benches/decide.py: the deck chosen for a corner and for a mismatch sample, the run's deck, the
 figures read back from ngspice's output (known values, an error line, a missing, garbled or repeated figure),
 and whole runs of made-up decks in ngspice."""
 

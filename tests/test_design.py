@@ -1,4 +1,6 @@
-"""Tests of the design tables' measurement and sizing functions (design/measure.py, design/size.py), of the
+"""Design table tests
+
+Tests of the design tables' measurement and sizing functions (design/measure.py, design/size.py), of the
 reader of the built cells (design/built.py) and of the decks that design/sweep.py writes. Signals with known
 answers; worst-picking in both orders; missing and garbled inputs must raise."""
 import math

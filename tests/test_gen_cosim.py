@@ -1,4 +1,6 @@
-"""Tests of benches/gen_cosim.py: case lists, expected results, the schedule of the decisions and searches
+"""Whole-column deck tests
+
+Tests of benches/gen_cosim.py: case lists, expected results, the schedule of the decisions and searches
 (known answers worked out by hand, and the model against the logic itself in Icarus), the margin, schedule
 and search lines of the decks (run in ngspice on made-up waveforms), and that the committed decks and
 programs are what the generator writes."""

@@ -1,4 +1,6 @@
-"""Tests of layout/kit_rules.py on small layouts with known answers. Each case in tests/cases/kit_rules_*.txt
+"""Kit rule tests
+
+Tests of layout/kit_rules.py on small layouts with known answers. Each case in tests/cases/kit_rules_*.txt
 lists rectangles ("LAYER x0 y0 x1 y1", um) or a polygon ("poly LAYER x y x y ..."); the test writes it into
 a GDS. LU.b: N+ 15 um (pass) and 25 um (fail) from a tie, the worst of 5 and 18 um in both orders, N+ in a
 well ignored, N+ with no tie. Wide-line spacing: Metal1 0.22 um (0.20 fails), a run under 1 um, lines not

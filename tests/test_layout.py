@@ -1,4 +1,6 @@
-"""Tests of the drawing script (layout/draw.py) and of the kit LVS wrapper (layout/klayout_lvs.py).
+"""Layout tests
+
+Tests of the drawing script (layout/draw.py) and of the kit LVS wrapper (layout/klayout_lvs.py).
 Drawing: each cell has one top cell with every port labelled on metal; a MOS row has the gates, contacts and
 junctions that its arguments ask for (a factor of 2 in width or a lost finger shows), narrow devices get
 contact pads, bad rows are refused. The sense amplifier has as many trim, pair and tail fingers as

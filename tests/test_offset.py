@@ -1,4 +1,6 @@
-"""Tests of the offset bench's arithmetic (benches/offset.py): search, SAR, parsing, worst picking, timing."""
+"""Offset bench tests
+
+Tests of the offset bench's arithmetic (benches/offset.py): search, SAR, parsing, worst picking, timing."""
 import sys
 from pathlib import Path
 

@@ -1,4 +1,6 @@
-"""Tests of benches/plot_step.py: a synthetic step-bench log with known voltages (tests/cases/plot_step_ok.log:
+"""Step plot tests
+
+Tests of benches/plot_step.py: a synthetic step-bench log with known voltages (tests/cases/plot_step_ok.log:
 vc = 1.2 - 0.020 k, vr = 1.19 - 0.025 k up to count 8 and 22 mV a count above), and logs with a missing, a
 repeated, an unexpected or a garbled figure, a wrong summary, or no file at all, which must all fail."""
 import os

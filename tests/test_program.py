@@ -1,4 +1,6 @@
-"""Tests of benches/program.py, the writer and reader of the logic harness's programs."""
+"""Program format tests
+
+Tests of benches/program.py, the writer and reader of the logic harness's programs."""
 
 import os
 import sys

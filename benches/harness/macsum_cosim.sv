@@ -1,8 +1,9 @@
-// macsum_cosim: the logic as ngspice's d_cosim sees it (bench code): the
-// host macsum_harness around the product logic macsum_ctrl, with one input
-// vector and output vectors in a fixed order. CAL_EVERY is passed to ctrl:
-// `make rtl` builds it with ctrl's default and with the column bench's small
-// value (mk/rtl.mk).
+// macsum_cosim: the logic for d_cosim
+//
+// Bench code: the host macsum_harness around the product logic macsum_ctrl,
+// with one input vector and output vectors in a fixed order. CAL_EVERY is
+// passed to ctrl: `make rtl` builds it with ctrl's default and with the
+// column bench's small value (mk/rtl.mk).
 //
 // ngspice's Icarus shim (ivlng) maps the a-device's nets onto the top
 // module's ports in declaration order, the first net of each port being its

@@ -1,6 +1,8 @@
-// macsum_harness: host of macsum_ctrl for the whole-column benches (bench
-// code, not product logic; not synthesised).
+// macsum_harness: program host of the column benches
 //
+// Bench code around macsum_ctrl, not product logic; not synthesised.
+//
+// How it works
 // It reads a program file named by the plusarg +prog=PATH or +prog:PATH
 // (format: see the top of benches/program.py). In d_cosim's sim_args use the
 // colon, since ngspice reads a '=' there as a parameter assignment, and a

@@ -1,9 +1,9 @@
 # Sense amplifier
 
-Block: `cells/sense_amp.sp` (hand-written). Benches: `benches/offset.py` (offset, trim, drift, decision time,
-energy; signoff command bench, tests in `tests/test_offset.py`) and `benches/bias.sp` (start-up of the bias).
-Every figure here is from the schematic (kit devices, estimated wire loads of 0.3 to 0.5 fF on the inner nodes),
-ngspice 45, one thread a run, unless it says "extracted".
+You find the block in `cells/sense_amp.sp` (hand-written) and its benches in `benches/offset.py` (offset, trim,
+drift, decision time, energy; a signoff command bench, tests in `tests/test_offset.py`) and `benches/bias.sp`
+(start-up of the bias). Every figure here is from the schematic (kit devices, estimated wire loads of 0.3 to
+0.5 fF on the inner nodes), ngspice 45, one thread a run, unless it says "extracted".
 
 ## What it is
 
@@ -34,15 +34,16 @@ trim code the logic found; search it again (raise `cal`) after a clock stop, a r
 the logic search every 2^CAL_EVERY cycles (rtl/notes.md). The bias runs whenever the supply is up and settles
 from a supply ramp of 1 us or 10 us (bias bench).
 
-## The offset bench
+## How you measure it
 
-One ngspice process a run (`ngspice -p`, commands through a pipe), so one mismatch draw serves every simulation
-of the sample. Each decision is one transient: INP, INR and INB start at VDD, move to their levels through
-1 kOhm onto 86 fF (a bitline's capacitance), are cut loose from their sources 0.1 ns before SAE rises through a
-kit buffer, and float through the decision, so the pair's kickback moves them as it moves a bitline. The offset
-is the input difference where DEC flips, found by 12 halvings of -64..+64 mV. The higher input sits at the
-count's level VDD - n x step, step = min(30 mV, 0.45 VDD / 16): the lowest common modes the column's budget
-allows (0.55 V at count 16, 1.0 V). The SAR runs as the logic does, from code 0, MSB first, inputs at VDD.
+You run the offset bench at one corner with `signoff sim signoff/macsum.toml offset --corner tt`, and under
+mismatch with `--samples 40`. One ngspice process a run (`ngspice -p`, commands through a pipe), so one mismatch
+draw serves every simulation of the sample. Each decision is one transient: INP, INR and INB start at VDD, move to
+their levels through 1 kOhm onto 86 fF (a bitline's capacitance), are cut loose from their sources 0.1 ns before
+SAE rises through a kit buffer, and float through the decision, so the pair's kickback moves them as it moves a
+bitline. The offset is the input difference where DEC flips, found by 12 halvings of -64..+64 mV. The higher input
+sits at the count's level VDD - n x step, step = min(30 mV, 0.45 VDD / 16): the lowest common modes the column's
+budget allows (0.55 V at count 16, 1.0 V). The SAR runs as the logic does, from code 0, MSB first, inputs at VDD.
 
 Figures: pretrim_mv (mid code, count 0), range_mv (least reach from mid code), lsb_mv, reach_ratio (full range
 at count 16 over count 0), code, residual_mv (worst of counts 0, 1, 8, 15 after the SAR), t_decide_ps and
