@@ -1,5 +1,7 @@
-"""The leaves' devices as built: read from the hand-written cells (cells/*.sp), so the sizing report and the
-sweep follow the cells and cannot drift from them.
+"""Leaves as built
+
+The leaves' devices are read from the hand-written cells (cells/*.sp), so the sizing report and the sweep
+follow the cells and cannot drift from them.
 
 BUILT names, for each leaf device the sizing report speaks of, the cell file, the subcircuit and the instances
 that hold it (a matched pair lists both, and they must agree). read_built() parses them and raises BuiltError
@@ -19,7 +21,8 @@ BUILT = {
     "pulldown": ("bitcell", "bitcell", ("XD1", "XD2"), "sg13_lv_nmos"),
     "pullup": ("bitcell", "bitcell", ("XU1", "XU2"), "sg13_lv_pmos"),
     "wl_nand_n": ("wl_driver", "wl_driver", ("XN1", "XN2"), "sg13_lv_nmos"),
-    "wl_nand_p": ("wl_driver", "wl_driver", ("XP1", "XP2"), "sg13_lv_pmos"),
+    "wl_nand_p": ("wl_driver", "wl_driver", ("XP1",), "sg13_lv_pmos"),       # on IN
+    "wl_nand_p_en": ("wl_driver", "wl_driver", ("XP2",), "sg13_lv_pmos"),    # on EN
     "wl_inv_n": ("wl_driver", "wl_driver", ("XN3",), "sg13_lv_nmos"),
     "wl_inv_p": ("wl_driver", "wl_driver", ("XP3",), "sg13_lv_pmos"),
     "bl_mim": ("precharge", "precharge", ("XC1", "XC2"), "cap_cmim"),
