@@ -91,8 +91,8 @@ Plan review, first round
      - medium
      - Budget re-split; t_WL floor 0.2 ns at the fastest corner.
      - energy bench split by supply branch.
-     - 0.960 pJ at tt against 0.5 pJ on the first cut, attempt 1 of 3 (the next attempts belong to the logic
-       and energy work that follows); pending.
+     - 0.960 pJ at tt against 0.5 pJ on the first cut (attempt 1); 1.091 pJ after attempts 2 and 3 (energy
+       bench, working run; doc/design_notes.md): out of reach, pending (energy).
    * - 10
      - Asymmetric cell breaks reads and writes of 0.
      - medium
@@ -152,7 +152,9 @@ Plan review, second round
      - medium
      - Budget re-split from measured branch floors.
      - energy bench split by branch; attempts in doc/design_notes.md.
-     - Left to the energy work that follows (pending: energy).
+     - Timing's charge split by group (working run); WLEN's driver and fan-out and the row driver's NAND node
+       cut (attempts 2 and 3): 1.091 pJ worst, 0.852 pJ random average. The floor summed over every branch is
+       about 580 fJ (hand estimate, design notes): out of reach, pending (energy).
    * - 17
      - The drift bound held no limit where it is worst (clock stopped while the die cools).
      - high
@@ -430,7 +432,7 @@ single-cell runs of the schematic at the corners. The longer word-line pulse (XC
    * - B8
      - The static current in reset doubles: about +31 fJ an operation at tt.
      - low
-     - None in this change; counted in the energy work (issue of the energy row).
+     - None in this change; counted in the energy work (energy row).
      - energy bench.
      - Energy row pending.
    * - B9
