@@ -7,7 +7,8 @@
 # Other targets: gen (rewrite the generated netlists, decks and programs), rtl, rtl-test, rtl-synth,
 # logic-smoke (mk/rtl.mk), design-tables, design-size, design-plots, design-test (mk/design.mk), layout,
 # layout-lvs-klayout, layout-drc-klayout, kit-rules, layout-png (mk/layout.mk), crossings, mim-check,
-# sa-noise, cell-stability, mismatch-crossings (mk/crossings.mk, outside CI, results in doc/crossings.md), pytest, signoff, pending.
+# sa-noise, cell-stability, mismatch-crossings (mk/crossings.mk, outside CI, results in doc/crossings.md), model-test,
+# model-tt, yield-sim (mk/model.mk), pytest, signoff, pending.
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
@@ -17,6 +18,7 @@ include mk/rtl.mk
 include mk/design.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/model.mk
 
 .PHONY: main test deps gen gen-check pytest signoff pending
 

@@ -2,7 +2,9 @@
 //
 // The column as its equations (shared/architecture.md, "One cycle"):
 //   bitlines:  C dV/dt = sum over fired cells of their currents, during the
-//              word-line pulse t_wl; V = VDD at CLK rise (precharge).
+//              word-line pulse t_wl; V = VDD + dv0 at CLK rise (precharge;
+//              dv0 the level that a bitline shows at sense time when no row
+//              fires: release of precharge and the sense amplifier's kick).
 //              A fired cell whose stored node on that bitline's side is 0
 //              pulls the bitline down with i_one(V); a fired cell whose node
 //              there is 1 feeds it with i_zero(V) (the load of fired zero
@@ -25,7 +27,8 @@
 //   +model_sa_offset_mv=X  the SA offset at code 32 and count 0 set to X mV
 //                        (the logic bench's fixed offset); overrides the
 //                        nominal and the drawn value, leaves the shift
-//   +model_steps=N       integration steps over the pulse (default 64)
+//   +model_steps=N       midpoint-rule steps over the pulse (default 16; 8
+//                        moves count 16 by 0.02 mV against 256)
 //
 // Timing (as the column): inputs change while CLK is low; at CLK rise a
 // write (WR = 1) stores DC / DR into every fired row of the compute / the
@@ -63,6 +66,7 @@ module macsum_model (
     real i_zero[NV_MAX];
     real cmat  [4][4];     // Maxwell capacitance matrix (F)
     real kmat  [4][4];     // its inverse
+    real dv0   [4];        // bitline at sense time with no row fired, against VDD (V)
     // mismatch of this sample
     real fc [ROWS];        // compute cells' current factors
     real fr [ROWS];        // reference cells' current factors
@@ -175,9 +179,6 @@ module macsum_model (
         off_nom  = need("sa_offset_mv") * 1e-3;
         shift_nom = need("sa_shift_mv") * 1e-3;
         drop15   = need("sa_drop15_v");
-        sig_cell = need("sigma_cell");
-        sig_off  = need("sigma_offset_mv") * 1e-3;
-        sig_shift = need("sigma_shift_mv") * 1e-3;
         if (n_v < 2 || n_v > NV_MAX) $fatal(1, "macsum_model: n_v = %0d outside 2..%0d", n_v, NV_MAX);
         if (vdd <= 0 || t_wl <= 0 || v_step <= 0 || drop15 <= 0)
             $fatal(1, "macsum_model: vdd, t_wl_ns, v_step and sa_drop15_v must be positive");
@@ -188,6 +189,7 @@ module macsum_model (
         for (int a = 0; a < 4; a++)
             for (int b = 0; b < 4; b++)
                 cmat[a][b] = need($sformatf("c_%0d%0d", a, b)) * 1e-15;
+        for (int a = 0; a < 4; a++) dv0[a] = need($sformatf("dv0_%0d_mv", a)) * 1e-3;
         invert4();
     endtask
 
@@ -242,7 +244,11 @@ module macsum_model (
         shift = shift_nom;
     endtask
 
+    // the sigmas are read here, so a nominal run needs none
     task automatic draw_mismatch(input int unsigned seed);
+        sig_cell  = need("sigma_cell");
+        sig_off   = need("sigma_offset_mv") * 1e-3;
+        sig_shift = need("sigma_shift_mv") * 1e-3;
         rng = seed * 32'd2654435761 + 32'd12345;
         if (rng == 0) rng = 32'd1;
         repeat (8) void'(uniform());
@@ -254,16 +260,17 @@ module macsum_model (
     endtask
 
     // ------------------------------------------------------------ cell currents
-    // current table at bitline voltage v: entry k at vdd - k * v_step, linear between, held at the ends
-    function automatic real cell_current(input real v, input bit one);
+    // net current into a bitline at voltage v from `down` cells pulling it down and `up` cells feeding it; the
+    // tables hold vdd - k * v_step at entry k, linear between entries, held at the ends
+    function automatic real net_current(input real v, input real down, input real up);
         real x, f;
         int k;
         x = (vdd - v) / v_step;
-        if (x <= 0) return one ? i_one[0] : i_zero[0];
+        if (x <= 0) return -down * i_one[0] + up * i_zero[0];
         k = int'($floor(x));
-        if (k >= n_v - 1) return one ? i_one[n_v - 1] : i_zero[n_v - 1];
+        if (k >= n_v - 1) return -down * i_one[n_v - 1] + up * i_zero[n_v - 1];
         f = x - k;
-        return one ? i_one[k] + f * (i_one[k + 1] - i_one[k]) : i_zero[k] + f * (i_zero[k + 1] - i_zero[k]);
+        return -down * (i_one[k] + f * (i_one[k + 1] - i_one[k])) + up * (i_zero[k] + f * (i_zero[k + 1] - i_zero[k]));
     endfunction
 
     // ------------------------------------------------------------ bitlines at sense time
@@ -274,7 +281,7 @@ module macsum_model (
     task automatic bitlines(input logic [15:0] x, input logic [15:0] r);
         real down[4], up[4], i_net[4], k1[4], k2[4], vm[4];
         real dt;
-        for (int n = 0; n < 4; n++) begin down[n] = 0; up[n] = 0; v[n] = vdd; end
+        for (int n = 0; n < 4; n++) begin down[n] = 0; up[n] = 0; v[n] = vdd + dv0[n]; end
         for (int i = 0; i < ROWS; i++) begin
             if (x[i]) begin
                 if (wc[i]) begin down[0] += fc[i]; up[1] += fc[i]; end
@@ -289,13 +296,13 @@ module macsum_model (
         dt = t_wl / steps;
         // midpoint rule: dV/dt = K (-down i_one(V) + up i_zero(V))
         for (int s = 0; s < steps; s++) begin
-            for (int n = 0; n < 4; n++) i_net[n] = -down[n] * cell_current(v[n], 1) + up[n] * cell_current(v[n], 0);
+            for (int n = 0; n < 4; n++) i_net[n] = net_current(v[n], down[n], up[n]);
             for (int a = 0; a < 4; a++) begin
                 k1[a] = 0;
                 for (int b = 0; b < 4; b++) k1[a] += kmat[a][b] * i_net[b];
                 vm[a] = v[a] + 0.5 * dt * k1[a];
             end
-            for (int n = 0; n < 4; n++) i_net[n] = -down[n] * cell_current(vm[n], 1) + up[n] * cell_current(vm[n], 0);
+            for (int n = 0; n < 4; n++) i_net[n] = net_current(vm[n], down[n], up[n]);
             for (int a = 0; a < 4; a++) begin
                 k2[a] = 0;
                 for (int b = 0; b < 4; b++) k2[a] += kmat[a][b] * i_net[b];
@@ -328,7 +335,7 @@ module macsum_model (
         DEC = 1'b0;
         read_params();
         load();
-        if (!$value$plusargs("model_steps=%d", steps)) steps = 64;
+        if (!$value$plusargs("model_steps=%d", steps)) steps = 16;
         if (steps < 1) $fatal(1, "macsum_model: model_steps must be at least 1");
         off_fixed = $value$plusargs("model_sa_offset_mv=%f", off_fixed_mv);
         set_nominal();

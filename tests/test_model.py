@@ -1,0 +1,222 @@
+"""Tests of the model bench (benches/model.py) and of the model itself (model/macsum_model.sv, in Icarus)."""
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# ---------------------------------------------------------------- parsing
+
+def test_parse_values_reads_meas_and_print_lines():
+    lines = ["q0                  =  -2.54319e-15 from=  2.08909e-09 to=  3.38710e-09", "t_wl = 4.06274e-10",
+             "other = 3"]
+    assert model.parse_values(lines, ["q0", "t_wl"]) == {"q0": -2.54319e-15, "t_wl": 4.06274e-10}
+
+
+@pytest.mark.parametrize("lines", [["t_wl = 1e-10"], ["q0 = 1", "q0 = 2", "t_wl = 1"],
+                                   ["Error: no such vector q0", "q0 = 1", "t_wl = 1"],
+                                   ["q0 = nan", "t_wl = 1"]])
+def test_parse_values_refuses_missing_repeated_error_and_nan(lines):
+    with pytest.raises(model.BenchError):
+        model.parse_values(lines, ["q0", "t_wl"])
+
+
+def test_step_count_values_maps_cycles_to_counts():
+    values = {f"vc_n{2 * k + 1}": 1.2 - 0.02 * k for k in range(17)}
+    values.update({f"vr_n{2 * k + 1}": 1.2 - 0.021 * k for k in range(17)})
+    counts = model.step_count_values(values)
+    assert counts[0] == (1.2, 1.2)
+    assert counts[16] == pytest.approx((1.2 - 0.32, 1.2 - 0.336))
+
+
+def test_step_count_values_reads_the_committed_step_log():
+    text = (CASES / "model_step_ok.log").read_text().splitlines()
+    counts = model.step_count_values(model.parse_values(text, model.step_names()))
+    assert counts[0] == pytest.approx((1.190165, 1.206277))
+    assert counts[16] == pytest.approx((0.8354255, 0.8355838))
+
+
+def test_step_log_with_a_count_missing_fails():
+    text = (CASES / "model_step_missing.log").read_text().splitlines()
+    with pytest.raises(model.BenchError):
+        model.parse_values(text, model.step_names())
+
+
+# ---------------------------------------------------------------- worst error
+
+def counts(vc, vr):
+    return {k: (vc[k], vr[k]) for k in range(len(vc))}
+
+
+def test_worst_error_picks_the_largest_magnitude_either_sign_either_order():
+    trans = counts([1.0, 0.9, 0.8], [1.0, 0.9, 0.8])
+    m1 = counts([1.001, 0.9, 0.795], [1.0, 0.902, 0.8])     # -5 mV at count 2 on vc
+    m2 = counts([1.001, 0.9, 0.805], [1.0, 0.902, 0.8])     # +5 mV
+    m3 = counts([1.0, 0.9, 0.8], [1.0, 0.894, 0.8])         # -6 mV at count 1 on vr
+    assert model.worst_error(m1, trans) == (pytest.approx(5e-3), 2)
+    assert model.worst_error(m2, trans) == (pytest.approx(5e-3), 2)
+    assert model.worst_error(m3, trans) == (pytest.approx(6e-3), 1)
+    assert model.worst_error(trans, m3) == (pytest.approx(6e-3), 1)
+
+
+def test_worst_error_refuses_unequal_counts():
+    with pytest.raises(model.BenchError):
+        model.worst_error(counts([1.0, 0.9], [1.0, 0.9]), counts([1.0], [1.0]))
+
+
+# ---------------------------------------------------------------- capacitance
+
+def test_capacitance_matrix_recovers_a_known_matrix():
+    c = np.array([[120, -6, -6.5, 0], [-6, 78, -2, 0], [-6.5, -2, 122, -5.8], [0, 0, -5.8, 70]]) * 1e-15
+    q = 2e-15
+    moves = [list(-np.linalg.inv(c)[:, j] * q) for j in range(4)]
+    got = model.capacitance_matrix(moves, q)
+    assert np.allclose(got, c, rtol=1e-9)
+    # charge off by a factor of 2 gives twice the capacitance: the test would see it
+    assert np.allclose(model.capacitance_matrix(moves, 2 * q), 2 * c, rtol=1e-9)
+
+
+def test_capacitance_matrix_refuses_a_rising_bitline():
+    moves = [[-0.01 if i == j else 0.0 for i in range(4)] for j in range(4)]
+    moves[2][2] = 0.01
+    with pytest.raises(model.BenchError):
+        model.capacitance_matrix(moves, 1e-15)
+
+
+def test_cell_params_signs_and_scale():
+    values = {"t_wl": 0.4e-9}
+    for k in range(model.N_V):
+        values[f"q{k}"] = -2.4e-15           # a one cell draws charge out of the held source
+        values[f"q{model.N_V + k}"] = 0.04e-15 * k
+    t_wl, tables = model.cell_params(values, 1.2)
+    assert t_wl == 0.4e-9
+    assert tables["i_one_0"] == pytest.approx(6.0)
+    assert tables["i_zero_2"] == pytest.approx(0.2)
+
+
+def test_cell_params_refuses_a_cell_that_charges_its_bitline():
+    values = {"t_wl": 0.4e-9}
+    for k in range(2 * model.N_V):
+        values[f"q{k}"] = 2.4e-15
+    with pytest.raises(model.BenchError):
+        model.cell_params(values, 1.2)
+
+
+def test_sa_figures():
+    f = model.sa_figures(1e-3, -30e-3, 33e-3, -0.5e-3)
+    assert f["lsb"] == pytest.approx(1e-3)
+    assert f["shift"] == pytest.approx(-1.5e-3)
+    with pytest.raises(model.BenchError):
+        model.sa_figures(0, 1e-3, 1e-3, 0)
+
+
+# ---------------------------------------------------------------- netlist reading
+
+def test_column_wire_loads_from_the_column_netlist():
+    loads = model.column_wire_loads((ROOT / "column" / "column.sp").read_text())
+    assert set(loads) == {"wlen", "sae", "pre_b", "wl"}
+    assert all(v > 0 for v in loads.values())
+
+
+def test_column_wire_loads_refuses_a_netlist_without_them():
+    with pytest.raises(model.BenchError):
+        model.column_wire_loads(".subckt column A B\n.ends column\n")
+
+
+def test_probe_column_adds_the_bitline_ports():
+    text = model.probe_column((ROOT / "column" / "column.sp").read_text())
+    first = text.splitlines()[0]
+    assert first.startswith(".subckt column_probe ") and first.endswith(" BLC BLBC BLR BLBR")
+    assert text.rstrip().endswith(".ends column_probe")
+
+
+# ---------------------------------------------------------------- the model in Icarus
+
+def params_text(**changes):
+    p = {"vdd": 1.2, "t_wl_ns": 0.4, "n_v": 2, "v_step": 0.6, "i_one_0": 6.0, "i_one_1": 6.0,
+         "i_zero_0": 0.0, "i_zero_1": 0.0, "sa_offset_mv": 0.0, "sa_lsb_mv": 1.0, "sa_shift_mv": 0.0,
+         "sa_drop15_v": 0.45}
+    for a in range(4):
+        p[f"dv0_{a}_mv"] = 0.0
+        for b in range(4):
+            p[f"c_{a}{b}"] = 120.0 if a == b else 0.0
+    p.update(changes)
+    return "".join(f"{k} = {v}\n" for k, v in p.items() if v is not None)
+
+
+def run_counts(tmp_path, text, extra=()):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    path = tmp_path / "p.txt"
+    path.write_text(text)
+    vvp = tmp_path / "t.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(model.MODEL_SRC), str(model.MODEL_TB)], check=True)
+    return subprocess.run(["vvp", "-n", str(vvp), f"+model_params={path}", *extra], capture_output=True, text=True)
+
+
+def test_model_step_is_current_times_width_over_capacitance(tmp_path):
+    # 6 uA for 0.4 ns on 120 fF: 20 mV a count, no coupling, no zero-cell load
+    out = run_counts(tmp_path, params_text())
+    got = model.read_model_counts(out.stdout.splitlines())
+    for k in range(17):
+        assert got[k][1] == pytest.approx(1.2 - 0.020 * k, abs=1e-6)   # reference, P = S
+        assert got[k][0] == pytest.approx(1.2 - 0.020 * k, abs=1e-6)   # compute, zero cells feed nothing
+
+
+def test_model_zero_cells_feed_the_compute_bitline(tmp_path):
+    # fired zero cells feed 0.6 uA each: at count 0, 16 of them lift BLB_C by 16 x 2 mV; the reference has none
+    out = run_counts(tmp_path, params_text(i_zero_0=0.6, i_zero_1=0.6))
+    got = model.read_model_counts(out.stdout.splitlines())
+    assert got[0][0] == pytest.approx(1.2 + 0.032, abs=1e-6)
+    assert got[0][1] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_model_coupling_moves_the_neighbour(tmp_path):
+    # BL_C falls by the 16 zero cells' current at count 0; BLB_C, coupled to it, falls too; BLB_R stays
+    out = run_counts(tmp_path, params_text(c_01=-6.0, c_10=-6.0, c_00=126.0, c_11=126.0))
+    got = model.read_model_counts(out.stdout.splitlines())
+    assert got[0][0] < 1.2 - 0.005
+    assert got[0][1] == pytest.approx(1.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("text", [params_text(t_wl_ns=None), params_text() + "c_00 = 1.0.0\n",
+                                  params_text() + "vdd = 1.2\n", params_text() + "garbage line\n",
+                                  params_text(c_22=None)])
+def test_model_stops_on_a_missing_repeated_or_garbled_parameter(tmp_path, text):
+    out = run_counts(tmp_path, text)
+    assert "FATAL" in out.stdout + out.stderr
+    with pytest.raises(model.BenchError):
+        model.read_model_counts(out.stdout.splitlines())
+
+
+def test_model_stops_without_its_file(tmp_path):
+    out = run_counts(tmp_path, params_text())
+    vvp = tmp_path / "t.vvp"
+    out = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={tmp_path / 'none.txt'}"], capture_output=True,
+                         text=True)
+    assert "FATAL" in out.stdout + out.stderr
+    out = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    assert "FATAL" in out.stdout + out.stderr
+
+
+def test_read_model_counts_refuses_a_missing_count():
+    lines = [f"count {k} vc 1.0 vr 1.0" for k in range(16)]
+    with pytest.raises(model.BenchError):
+        model.read_model_counts(lines)
+
+
+def test_write_params_round_trip(tmp_path):
+    path = tmp_path / "p.txt"
+    model.write_params(path, {"a": 1.5, "b_2": -3e-6}, ["head"])
+    assert path.read_text() == "# head\na = 1.5\nb_2 = -3e-06\n"
+    with pytest.raises(model.BenchError):
+        model.write_params(path, {"a": float("nan")}, [])
