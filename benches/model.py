@@ -240,7 +240,10 @@ def cell_deck(header, netlist, vdd, loads):
     ics = []
     for r in range(N_WL):
         fired = r < 2 * N_V
-        lines.append(f"XWD{r} {'hi' if fired else 'lo'} wlen wl{r} vdd 0 wl_driver")
+        # row inputs from kit inverters, as the logic drives them (a tie cell's weak output let the NAND's input
+        # bounce, and the pulse came out 2 % shorter)
+        lines.append(f"XIN{r} in{r} {'lo' if fired else 'hi'} vdd 0 sg13g2_inv_1")
+        lines.append(f"XWD{r} in{r} wlen wl{r} vdd 0 wl_driver")
         lines.append(f"XCWL{r} wl{r} 0 cparasitic c={loads['wl']}f")
         if fired:
             k = r % N_V
@@ -284,9 +287,10 @@ def cap_deck(header, netlist, column_text, vdd, t_on, t_off, current):
     lines = ["* model bench: bitline capacitance matrix (benches/model.py)",
              f".include {header}", f".include {netlist}", probe_column(column_text),
              "VDD vdd 0 {vdd}"] + clock_lines()
-    zeros = " ".join(["lo"] * 32)
     for j in range(5):
-        lines.append(f"XCOL{j} {zeros} clk lo lo lo lo hi lo lo lo lo lo dec{j} vdd 0 "
+        rows = " ".join(f"in{j}_{r}" for r in range(32))
+        lines += [f"XIN{j}_{r} in{j}_{r} hi vdd 0 sg13g2_inv_1" for r in range(32)]
+        lines.append(f"XCOL{j} {rows} clk lo lo lo lo hi lo lo lo lo lo dec{j} vdd 0 "
                      f"blc{j} blbc{j} blr{j} blbr{j} column_probe")
         lines.append(f"XDECL{j} decl{j} dec{j} vdd 0 sg13g2_buf_1")
     for j, node in enumerate(NODES, start=1):

@@ -253,3 +253,26 @@ Each was seen on the netlist that signoff extracted from an earlier draft (`sign
   headroom lost at count 16 with the doubled current (review B5): on the extracted sense amplifier the
   residual at ff_cold rose to 3.06 mV and the drift to 3.81 mV (rows 3 mV), the reach at sf_cold fell to 0.45
   (offset bench, five corners, working run); with the narrower tail kept, ff_cold gives 1.44 and 1.81 mV.
+
+## Model: word-line pulse 5 % short in the parameter deck (benches/model.py, fixed)
+- Seen: the first model bench deck (timing block, 32 word-line drivers, cells on held bitlines) gave t_wl =
+  406 ps at tt, where the step deck's word lines were 427 to 428 ps wide (scratch runs, saved waveforms); the
+  model's bitline at count 16 lay 31 mV above the transistors'.
+- Cause: two fixture faults. The deck started with one clock edge, and the timing block's first pulse after
+  t = 0 is about 1 % shorter than in a running clock; and the rows' inputs came from tie cells, whose weak
+  output let the NAND's input bounce with its output as WLEN switched: 418 ps against 427 ps with the inputs
+  from kit inverters, as the logic and the decks drive them (scratch runs, 16 rows fired).
+- Fix: the parameter decks run two cycles of the step deck's 8 ns clock and read the second, and drive every
+  row input from a kit inverter: t_wl 425 ps; the error at count 16 fell to 12.1 mV.
+
+## Model against the transistors: 12.1 mV at count 16 (row model_agreement, open)
+- Seen: model bench at tt (working run of 2026-12-25): the model's BLB_C and BLB_R at sense time lie 1.1 to
+  1.5 mV above the step deck's at count 0, 4.9 to 5.5 mV at count 1, 12.1 mV at count 16.
+- What the runs showed: on the transistors the first count is about 26 mV and the later ones 22 to 23 mV, while
+  the model's are all about 22.5 mV; the later steps differ by about 2 %. The capacitance matrix does not depend
+  on the injected charge (121.4 fF for BLB_C at 2 counts, 121.9 fF at 8), and cells on floating test bitlines
+  of 122 fF gave the same bitlines as cells on held ones within 0.03 mV (scratch runs). During the pulse the
+  word lines lift the bitlines by up to 150 mV above VDD (16 rows), and the precharge's release by 15 mV; the
+  parameter deck's held bitlines see none of that.
+- Not mended in this round: the next step is a word-line feedthrough term in the model (a lift per fired row
+  at the pulse's edges) with the cell tables extended above VDD.

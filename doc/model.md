@@ -1,0 +1,76 @@
+# Column model
+
+model/macsum_model.sv is a real-number SystemVerilog model of the column (ports as column/column.sp: CLK, WR,
+DC, DR, RD, X[15:0], R[15:0], T[5:0], DEC). You use it where a transistor run is too long: the logic's bench,
+the yield over 10,000 mismatch samples, and the long records below. Its parameters come from block simulations
+at the corner you run; the model has no defaults.
+
+## Equations
+
+- Bitlines. The four bitlines (BLB_C, BL_C, BLB_R, BL_R) start each operation at VDD + dv0 and, during the
+  word-line pulse of width t_wl, follow C dV/dt = I. C is the 4 x 4 capacitance matrix (ground and coupling
+  capacitances). A fired cell whose node on a bitline's side is 0 draws i_one(V) from it; a fired cell whose
+  node there is 1 feeds it i_zero(V) (the load of fired zero cells). Each cell's current carries its own
+  mismatch factor. The model integrates with the midpoint rule (16 steps by default).
+- Sense amplifier. DEC = 1 when V(INP) - V(INN) < offset, INP = BLB_C, INN = BLB_R (compute) or BL_C (read,
+  RD = 1), offset = off0 + (T - 32) lsb + shift (VDD - Vcm) / drop15, Vcm the inputs' mean, drop15 the
+  common-mode drop at count 15. off0 is the offset at code 32 and count 0; shift is its move from count 0 to
+  count 15, the part that the calibration at count 0 cannot see.
+- Cycle. At CLK rise, WR = 1 stores DC and DR in the fired rows of each column; otherwise DEC changes 1 ns
+  after CLK rise and holds until the next decision.
+
+## Parameters (benches/model.py writes them; lines `name = value`)
+
+| name | what | block simulation |
+|---|---|---|
+| t_wl_ns | word-line pulse, 50 % to 50 % | timing block, 32 word-line drivers with their row inputs from kit inverters, second cycle of the 8 ns clock |
+| i_one_k, i_zero_k (uA), n_v, v_step | cell current at bitline VDD - k v_step: charge from CLK rise to SAE rise over t_wl | the same deck, 15 cells storing 1 and 15 storing 0 on bitlines held at their levels |
+| c_ab (fF), dv0_a_mv | capacitance matrix; bitline at sense time with no row fired | five copies of column/column.sp with the bitlines as ports; a current pulse of about 8 cells' charge out of one bitline in each of four copies; moves read at SAE rise against the fifth |
+| sa_offset_mv, sa_lsb_mv, sa_shift_mv, sa_drop15_v | offset at code 32; trim step ((off(63) - off(0)) / 63); move from count 0 to 15 | sense amplifier alone, benches/offset.py's bench, nominal devices |
+| sigma_cell, sigma_offset_mv, sigma_shift_mv | mismatch sigmas (needed only with a seed) | benches/model_yield.py, under the kit's mismatch library |
+
+## Plusargs
+
+| plusarg | effect |
+|---|---|
+| +model_params=PATH | the parameter file; a missing file, a missing or repeated name or a garbled line stops the run ($fatal) |
+| +model_seed=N | draws each cell's current factor and the sense amplifier's off0 and shift; without it, nominal devices |
+| +model_sa_offset_mv=X | sets off0 to X mV (for a logic bench that needs a known offset); the shift stays |
+| +model_steps=N | integration steps (16; 8 moves count 16 by 0.02 mV against 256) |
+
+A bench can also call `draw_mismatch(seed)`, `sense(...)` and `decide_at(...)` (model/tb_yield.sv does).
+
+## Benches
+
+- `model` (signoff/macsum.toml, row model_agreement at tt): the parameters above, then the model for counts 0
+  to 16 as the step deck runs them (model/tb_counts.sv) against benches/step.sp on the transistors. It prints
+  bl_error_mv, the worst |model - transistors| of BLB_C and BLB_R at sense time, and each count's error.
+  `make model-tt` runs it alone (about 9 minutes on one core).
+- `yield` (row yield, stretch, ss_hot): see below. `make yield-sim`.
+- `make model-test`: the tests of both benches and of the model in Icarus (about 15 s).
+
+## Results
+
+Model bench at tt (`signoff sim signoff/macsum.toml model --corner tt`, working run of 2026-12-25, sense
+amplifier and precharge extracted, the other leaves schematic): bl_error_mv = 12.14 against 3 (row
+model_agreement missed). The model's bitlines lie above the transistors' at every count: 1.1 to 1.5 mV at count 0,
+4.9 to 5.5 mV at count 1, then about 0.45 mV more a count, 12.1 mV at count 16. Parameters at tt: t_wl = 425 ps,
+i_one = 6.32 uA at VDD, C(BLB_C) = 121.9 fF (it carries the sense amplifier's input; BL_C 77.6 fF),
+BL-BLB coupling 5.8 fF, BLB_C-BLB_R 6.5 fF, trim step 0.82 mV. What the runs showed (doc/design_notes.md):
+the transistors' first count is about 3 mV larger than the others, and their later steps about 2 % larger than
+the model's; the capacitance does not depend on the injected charge (121.4 fF at 2 counts, 121.9 fF at 8), and
+cells on floating test bitlines gave the same currents as on held ones within 0.2 %. The word lines lift the
+bitlines by up to 150 mV during the pulse (feedthrough of 16 rising word lines), which the held cells of the
+parameter deck do not see; that is the next thing to model.
+
+Planted fault long_access_blb (tests/faults/long_access_blb.patch, row step): with the BLB-side access device
+6 um long, the step bench at ss_hot printed min_step_mv = 0.13 (the compute column's writes of 1 failed;
+the reference column alone, cells set by .ic, 8.41 mV), against 16.74 mV on the clean design in the same kind of
+run (working runs of 2026-12-25, extracted sense amplifier and precharge).
+
+Yield: see the yield section below.
+
+## Not done
+
+The long records of the specification (linearity over every P and S, the calibration over many samples) have no
+make target yet.
