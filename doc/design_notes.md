@@ -268,11 +268,15 @@ Each was seen on the netlist that signoff extracted from an earlier draft (`sign
 ## Model against the transistors: 12.1 mV at count 16 (row model_agreement, open)
 - Seen: model bench at tt (working run of 2026-12-25): the model's BLB_C and BLB_R at sense time lie 1.1 to
   1.5 mV above the step deck's at count 0, 4.9 to 5.5 mV at count 1, 12.1 mV at count 16.
-- What the runs showed: on the transistors the first count is about 26 mV and the later ones 22 to 23 mV, while
-  the model's are all about 22.5 mV; the later steps differ by about 2 %. The capacitance matrix does not depend
-  on the injected charge (121.4 fF for BLB_C at 2 counts, 121.9 fF at 8), and cells on floating test bitlines
-  of 122 fF gave the same bitlines as cells on held ones within 0.03 mV (scratch runs). During the pulse the
-  word lines lift the bitlines by up to 150 mV above VDD (16 rows), and the precharge's release by 15 mV; the
-  parameter deck's held bitlines see none of that.
-- Not mended in this round: the next step is a word-line feedthrough term in the model (a lift per fired row
-  at the pulse's edges) with the cell tables extended above VDD.
+- What the runs showed: on the step deck the first count is about 26 mV and the later ones 22 to 23 mV, while
+  the model's are all about 22.5 mV. A clean column deck (scratch run at tt: five column copies, reference
+  column at counts 0, 1, 2, 3 and 8 with its cells set by .ic, compute column idle, no write cycle, rows from kit
+  inverters, second cycle of an 8 ns clock) shows no such first step: 22.5, 22.5, 22.4 mV, and the model meets it
+  within 0.14, 0.43, 0.73, 0.96 and 2.33 mV at counts 0, 1, 2, 3 and 8 (about 1.3 % short a step). In the step
+  deck every count from 1 on follows a write cycle and count 0 does not, and the compute column fires all 16
+  rows; which of the two lowers the bitlines by about 4 mV is not separated yet. The capacitance matrix does not
+  depend on the injected charge (121.4 fF for BLB_C at 2 counts, 121.9 fF at 8), and cells on floating test
+  bitlines of 122 fF gave the same bitlines as on held ones within 0.03 mV (scratch runs).
+- Not mended in this round. Next: the step deck's count-1 cycle without the write before it, to split the two
+  causes; then the 1.3 % (the word lines lift the bitlines by up to 150 mV above VDD during the pulse, which the
+  held cells of the parameter deck do not see).

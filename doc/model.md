@@ -56,21 +56,44 @@ amplifier and precharge extracted, the other leaves schematic): bl_error_mv = 12
 model_agreement missed). The model's bitlines lie above the transistors' at every count: 1.1 to 1.5 mV at count 0,
 4.9 to 5.5 mV at count 1, then about 0.45 mV more a count, 12.1 mV at count 16. Parameters at tt: t_wl = 425 ps,
 i_one = 6.32 uA at VDD, C(BLB_C) = 121.9 fF (it carries the sense amplifier's input; BL_C 77.6 fF),
-BL-BLB coupling 5.8 fF, BLB_C-BLB_R 6.5 fF, trim step 0.82 mV. What the runs showed (doc/design_notes.md):
-the transistors' first count is about 3 mV larger than the others, and their later steps about 2 % larger than
-the model's; the capacitance does not depend on the injected charge (121.4 fF at 2 counts, 121.9 fF at 8), and
-cells on floating test bitlines gave the same currents as on held ones within 0.2 %. The word lines lift the
-bitlines by up to 150 mV during the pulse (feedthrough of 16 rising word lines), which the held cells of the
-parameter deck do not see; that is the next thing to model.
+BL-BLB coupling 5.8 fF, BLB_C-BLB_R 6.5 fF, trim step 0.82 mV. On the step deck the first count is about
+26 mV and the later ones 22 to 23 mV; a clean column deck with no write cycles and the compute column idle has
+no such first step, and the model meets it within 0.14 to 2.33 mV at counts 0 to 8 (scratch run at tt, about
+1.3 % short a step). doc/design_notes.md has the runs and what is left to separate.
 
 Planted fault long_access_blb (tests/faults/long_access_blb.patch, row step): with the BLB-side access device
 6 um long, the step bench at ss_hot printed min_step_mv = 0.13 (the compute column's writes of 1 failed;
 the reference column alone, cells set by .ic, 8.41 mV), against 16.74 mV on the clean design in the same kind of
 run (working runs of 2026-12-25, extracted sense amplifier and precharge).
 
-Yield: see the yield section below.
+## Long records
 
-## Not done
+`make model-linearity` (every P and S, parameters of `make model-tt`) and `make model-calibration` (the search
+over 100,000 mismatch samples, parameters of `make yield-sim`) run the model (model/tb_records.sv) and write their
+sections below, failures too. The linearity record below is from the parameters of the working model run at tt
+above (model figures).
 
-The long records of the specification (linearity over every P and S, the calibration over many samples) have no
-make target yet.
+<!-- record linearity -->
+### Linearity (`make model-linearity`, model)
+Parameters: model parameters at tt, 1.2 V, 27.0 C, from block simulations (benches/model.py), nominal devices.
+
+| P | least step (mV) | largest step (mV) | INL (counts) |
+|---|---|---|---|
+| 2 | 20.49 | 20.51 | 0.000 |
+| 3 | 20.46 | 20.51 | 0.001 |
+| 4 | 20.44 | 20.51 | 0.003 |
+| 5 | 20.41 | 20.52 | 0.004 |
+| 6 | 20.38 | 20.52 | 0.006 |
+| 7 | 20.35 | 20.52 | 0.009 |
+| 8 | 20.32 | 20.53 | 0.012 |
+| 9 | 20.29 | 20.53 | 0.015 |
+| 10 | 20.26 | 20.53 | 0.019 |
+| 11 | 20.22 | 20.54 | 0.023 |
+| 12 | 20.19 | 20.54 | 0.029 |
+| 13 | 20.15 | 20.55 | 0.034 |
+| 14 | 20.11 | 20.56 | 0.041 |
+| 15 | 20.07 | 20.57 | 0.049 |
+| 16 | 20.03 | 20.58 | 0.057 |
+
+Least decision margin over P, T = 1..15, S = T +- 1: 8.17 mV (P = 16, T = 1, S = 2), nominal devices.
+<!-- end linearity -->
