@@ -36,8 +36,9 @@
 // (1 ns) after CLK rise and holds until the next decision.
 //
 // Tasks for benches: draw_mismatch(seed) redraws the mismatch in place;
-// sense(x, r, rd, code, vc, vn) returns the two sense inputs (V) for rows
-// x and r without a clock; decide_at(...) returns DEC for them.
+// sense(x, r, rd, code, vp, vn, off) returns the two sense inputs (V) and
+// the offset for rows x and r without a clock; decide_at(x, r, rd, code,
+// dec) returns DEC for them.
 `timescale 1ns / 1ps
 
 module macsum_model (

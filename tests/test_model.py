@@ -220,3 +220,32 @@ def test_write_params_round_trip(tmp_path):
     assert path.read_text() == "# head\na = 1.5\nb_2 = -3e-06\n"
     with pytest.raises(model.BenchError):
         model.write_params(path, {"a": float("nan")}, [])
+
+
+def test_model_reads_and_decides_through_its_ports(tmp_path):
+    # a stored 1 read gives DEC = 1, a stored 0 DEC = 0; S = 2 is above T = 1 and below T = 3
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    path = tmp_path / "p.txt"
+    path.write_text(params_text(i_zero_0=0.1, i_zero_1=0.1))
+    vvp = tmp_path / "r.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(model.MODEL_SRC), str(CASES / "model_tb_read.sv")],
+                   check=True)
+    out = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={path}"], capture_output=True, text=True).stdout
+    assert "read 3 dec 1" in out and "read 4 dec 0" in out
+    assert "S 2 T 1 dec 1" in out and "S 2 T 3 dec 0" in out
+
+
+def test_model_fixed_offset_moves_the_decision(tmp_path):
+    # a fixed offset of +25 mV (above one 20 mV step) at mid code turns S = 2 against T = 3 to DEC = 1
+    path = tmp_path / "p.txt"
+    path.write_text(params_text())
+    vvp = tmp_path / "r.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(model.MODEL_SRC), str(CASES / "model_tb_read.sv")],
+                   check=True)
+    out = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={path}", "+model_sa_offset_mv=25"],
+                         capture_output=True, text=True).stdout
+    assert "S 2 T 3 dec 1" in out
+    out = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={path}", "+model_sa_offset_mv=-25"],
+                         capture_output=True, text=True).stdout
+    assert "S 2 T 1 dec 0" in out
