@@ -85,11 +85,15 @@ def run_tb(params, args):
 
 
 def params_origin(params):
-    """The parameter file's first comment line (the run that made it)."""
+    """The parameter file's leading comment lines, joined (the run that made it)."""
+    head = []
     for line in Path(params).read_text().splitlines():
-        if line.startswith("#"):
-            return line.lstrip("# ").strip()
-    raise RecordError(f"{params} does not say which run made it")
+        if not line.startswith("#"):
+            break
+        head.append(line.lstrip("# ").strip())
+    if not head:
+        raise RecordError(f"{params} does not say which run made it")
+    return " ".join(head).rstrip(".")
 
 
 def write_section(doc, name, text):

@@ -62,3 +62,12 @@ def test_write_section_replaces_only_its_own_block(tmp_path):
     mr.write_section(doc, "linearity", "second")
     text = doc.read_text()
     assert "first" not in text and "second" in text and "cal" in text and text.startswith("# Doc\n\ntext\n")
+
+
+def test_params_origin_joins_the_leading_comments_and_refuses_none(tmp_path):
+    path = tmp_path / "p.txt"
+    path.write_text("# made at ss_hot:\n# nominal devices.\nvdd = 1.0\n# later\n")
+    assert mr.params_origin(path) == "made at ss_hot: nominal devices"
+    path.write_text("vdd = 1.0\n")
+    with pytest.raises(mr.RecordError):
+        mr.params_origin(path)

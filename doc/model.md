@@ -66,12 +66,36 @@ Planted fault long_access_blb (tests/faults/long_access_blb.patch, row step): wi
 the reference column alone, cells set by .ic, 8.41 mV), against 16.74 mV on the clean design in the same kind of
 run (working runs of 2026-12-25, extracted sense amplifier and precharge).
 
+## Yield
+
+benches/model_yield.py (bench `yield`, stretch row at ss_hot) takes the nominal parameters as the model bench
+does, then the sigmas from block simulations under the kit's mismatch library at the corner:
+- sigma_cell: 128 cells (4 groups of 32, each group a timing block and 32 word-line drivers, bitlines held at the
+  count-8 level, seed 7001), each cell's charge against its group's mean (the group's pulse is shared by both
+  columns, so it cancels in a decision), pooled;
+- sigma_offset_mv, sigma_shift_mv: 8 samples of the sense amplifier (seeds 7101 to 7108, benches/offset.py's
+  bench, one ngspice process each, two at a time): offset at code 32, the search, the residual at counts 0 and
+  15; the shift is the residual at count 15 less that at count 0.
+The model (model/tb_yield.sv) then runs 10,000 samples (seeds 1 to 10,000): each calibrates and decides S = T - 1
+and T + 1 for T = 1..15 over three row patterns (x all ones with 16 - S zero cells fired; x = w; random weights
+with some zero cells fired), 90 decisions a sample.
+
+Working run of 2026-12-25 (`signoff sim signoff/macsum.toml yield --corner ss_hot`, extracted sense amplifier
+and precharge; model figures): yield_pct = 99.96 (4 samples of 10,000 with a wrong decision, 9 wrong decisions
+in all, least margin -0.57 mV); sigma_cell 3.68 % (the cell with its own word-line driver), sigma_offset 5.40 mV,
+sigma_shift 1.97 mV (nominal shift -1.13 mV), trim step 0.64 mV, t_wl 783 ps, i_one 2.82 uA. 17.8 minutes,
+about 28 CPU-minutes. The sense amplifier's sigmas rest on 8 samples only (the standard error of a sigma from 8
+samples is about a quarter of it), and the model misses its agreement row (above): read the yield as the model's, not
+yet the column's.
+
 ## Long records
 
 `make model-linearity` (every P and S, parameters of `make model-tt`) and `make model-calibration` (the search
 over 100,000 mismatch samples, parameters of `make yield-sim`) run the model (model/tb_records.sv) and write their
-sections below, failures too. The linearity record below is from the parameters of the working model run at tt
-above (model figures).
+sections below, failures too. The records below are model figures from the parameters of the working runs above
+(linearity: the model bench at tt; calibration: the yield bench at ss_hot). In the calibration record, 22.6 % of
+the samples end above 3 mV at count 0 or 15, mostly through the shift over common mode; the offset bench gave 7 of
+40 extracted samples above 3 mV at ss_hot (CI run of d3b5aa9, row residual_offset, open).
 
 <!-- record linearity -->
 ### Linearity (`make model-linearity`, model)
@@ -97,3 +121,10 @@ Parameters: model parameters at tt, 1.2 V, 27.0 C, from block simulations (bench
 
 Least decision margin over P, T = 1..15, S = T +- 1: 8.17 mV (P = 16, T = 1, S = 2), nominal devices.
 <!-- end linearity -->
+
+<!-- record calibration -->
+### Calibration (`make model-calibration`, model)
+Parameters: model parameters at ss_hot, 1.0 V, 85.0 C, from block simulations (benches/model_yield.py): nominal devices; sigma_cell from 128 cells (seed 7001), the sense amplifier's sigmas from 8 samples (seeds 7101..7108).
+
+100000 mismatch samples (seeds 1..100000): offset after trim at most 6.09 mV at count 0 and 9.95 mV at count 15; 22639 samples above 3 mV at either; codes 0 to 63, 44 at 0 or 63.
+<!-- end calibration -->
