@@ -273,10 +273,16 @@ Each was seen on the netlist that signoff extracted from an earlier draft (`sign
   column at counts 0, 1, 2, 3 and 8 with its cells set by .ic, compute column idle, no write cycle, rows from kit
   inverters, second cycle of an 8 ns clock) shows no such first step: 22.5, 22.5, 22.4 mV, and the model meets it
   within 0.14, 0.43, 0.73, 0.96 and 2.33 mV at counts 0, 1, 2, 3 and 8 (about 1.3 % short a step). In the step
-  deck every count from 1 on follows a write cycle and count 0 does not, and the compute column fires all 16
-  rows; which of the two lowers the bitlines by about 4 mV is not separated yet. The capacitance matrix does not
-  depend on the injected charge (121.4 fF for BLB_C at 2 counts, 121.9 fF at 8), and cells on floating test
-  bitlines of 122 fF gave the same bitlines as on held ones within 0.03 mV (scratch runs).
-- Not mended in this round. Next: the step deck's count-1 cycle without the write before it, to split the two
-  causes; then the 1.3 % (the word lines lift the bitlines by up to 150 mV above VDD during the pulse, which the
-  held cells of the parameter deck do not see).
+  deck every count from 1 on follows a write cycle and count 0 does not. A third scratch run (tt, three column
+  copies, compute column firing all 16 rows with 0, 1 or 2 weights set to 1 by .ic, reference at counts 0, 1, 2,
+  no write cycle) gave BLB_C 1.1909, 1.1689, 1.1469 V and BLB_R 1.2070, 1.1840, 1.1609 V: steps of 22.0 and
+  23.0 mV from count 0 on, and the model within +0.4 to +1.2 mV of it; the step deck's counts 1 and 2 sit 4.3 to
+  4.6 mV lower on both bitlines. The runs point at the write cycle: a compute cycle that follows one reads both
+  bitlines about 4.5 mV lower at tt than one that follows none (nearly the same on both columns, so a decision moves little);
+  the bitlines are within 0.2 mV of VDD at CLK rise in both cases, and the pulse is 0.2 % longer after a write
+  (429.4 against 428.4 ps). Its cause is not found yet. The capacitance matrix does not depend on the injected
+  charge (121.4 fF for BLB_C at 2 counts, 121.9 fF at 8), and cells on floating test bitlines of 122 fF gave the
+  same bitlines as on held ones within 0.03 mV (scratch runs).
+- Not mended in this round. Next: find what a write leaves in the following compute cycle (and whether the
+  model should carry it); then the 1.3 % a step (the word lines lift the bitlines by up to 150 mV above VDD during
+  the pulse, which the held cells of the parameter deck do not see).

@@ -57,9 +57,11 @@ model_agreement missed). The model's bitlines lie above the transistors' at ever
 4.9 to 5.5 mV at count 1, then about 0.45 mV more a count, 12.1 mV at count 16. Parameters at tt: t_wl = 425 ps,
 i_one = 6.32 uA at VDD, C(BLB_C) = 121.9 fF (it carries the sense amplifier's input; BL_C 77.6 fF),
 BL-BLB coupling 5.8 fF, BLB_C-BLB_R 6.5 fF, trim step 0.82 mV. On the step deck the first count is about
-26 mV and the later ones 22 to 23 mV; a clean column deck with no write cycles and the compute column idle has
-no such first step, and the model meets it within 0.14 to 2.33 mV at counts 0 to 8 (scratch run at tt, about
-1.3 % short a step). doc/design_notes.md has the runs and what is left to separate.
+26 mV and the later ones 22 to 23 mV; every count from 1 on follows a write cycle there, and the runs point at
+that write lowering the next compute's bitlines by about 4.5 mV (cause not found yet). Column decks with no write cycle have no such first
+step: the model meets one within 0.14 to 2.33 mV at counts 0 to 8 (compute column idle) and another within 0.4
+to 1.2 mV at counts 0 to 2 (compute column firing 16 rows), about 1.3 % short a step (scratch runs at tt).
+doc/design_notes.md has the runs.
 
 Planted fault long_access_blb (tests/faults/long_access_blb.patch, row step): with the BLB-side access device
 6 um long, the step bench at ss_hot printed min_step_mv = 0.13 (the compute column's writes of 1 failed;
