@@ -131,7 +131,8 @@ def cell_mismatch_deck(header, netlist, vdd, loads):
                   f"XCPREB{g} pre_b{g} 0 cparasitic c={loads['pre_b']}f"]
         for r in range(model.N_WL):
             n = f"{g}_{r}"
-            lines += [f"XWD{n} hi wlen{g} wl{n} vdd 0 wl_driver", f"XCWL{n} wl{n} 0 cparasitic c={loads['wl']}f",
+            lines += [f"XIN{n} in{n} lo vdd 0 sg13g2_inv_1", f"XWD{n} in{n} wlen{g} wl{n} vdd 0 wl_driver",
+                      f"XCWL{n} wl{n} 0 cparasitic c={loads['wl']}f",
                       f"VM{n} bh bm{n} 0", f"XB{n} wl{n} vdd bm{n} vdd 0 bitcell"]
             ics.append(f"v(xb{n}.q)={vdd} v(xb{n}.qb)=0")
             qs.append(n)
