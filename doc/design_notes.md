@@ -287,3 +287,36 @@ Each was seen on the netlist that signoff extracted from an earlier draft (`sign
   headroom lost at count 16 with the doubled current (review B5): on the extracted sense amplifier the
   residual at ff_cold rose to 3.06 mV and the drift to 3.81 mV (rows 3 mV), the reach at sf_cold fell to 0.45
   (offset bench, five corners, working run); with the narrower tail kept, ff_cold gives 1.44 and 1.81 mV.
+
+## Model: word-line pulse 5 % short in the parameter deck (benches/model.py, fixed)
+- Seen: the first model bench deck (timing block, 32 word-line drivers, cells on held bitlines) gave t_wl =
+  406 ps at tt, where the step deck's word lines were 427 to 428 ps wide (scratch runs, saved waveforms); the
+  model's bitline at count 16 lay 31 mV above the transistors'.
+- Cause: two fixture faults. The deck started with one clock edge, and the timing block's first pulse after
+  t = 0 is about 1 % shorter than in a running clock; and the rows' inputs came from tie cells, whose weak
+  output let the NAND's input bounce with its output as WLEN switched: 418 ps against 427 ps with the inputs
+  from kit inverters, as the logic and the decks drive them (scratch runs, 16 rows fired).
+- Fix: the parameter decks run two cycles of the step deck's 8 ns clock and read the second, and drive every
+  row input from a kit inverter: t_wl 425 ps; the error at count 16 fell to 12.1 mV.
+
+## Model against the transistors: 12.1 mV at count 16 (row model_agreement, open)
+- Seen: model bench at tt (working run of 2026-12-25): the model's BLB_C and BLB_R at sense time lie 1.1 to
+  1.5 mV above the step deck's at count 0, 4.9 to 5.5 mV at count 1, 12.1 mV at count 16.
+- What the runs showed: on the step deck the first count is about 26 mV and the later ones 22 to 23 mV, while
+  the model's are all about 22.5 mV. A clean column deck (scratch run at tt: five column copies, reference
+  column at counts 0, 1, 2, 3 and 8 with its cells set by .ic, compute column idle, no write cycle, rows from kit
+  inverters, second cycle of an 8 ns clock) shows no such first step: 22.5, 22.5, 22.4 mV, and the model meets it
+  within 0.14, 0.43, 0.73, 0.96 and 2.33 mV at counts 0, 1, 2, 3 and 8 (about 1.3 % short a step). In the step
+  deck every count from 1 on follows a write cycle and count 0 does not. A third scratch run (tt, three column
+  copies, compute column firing all 16 rows with 0, 1 or 2 weights set to 1 by .ic, reference at counts 0, 1, 2,
+  no write cycle) gave BLB_C 1.1909, 1.1689, 1.1469 V and BLB_R 1.2070, 1.1840, 1.1609 V: steps of 22.0 and
+  23.0 mV from count 0 on, and the model within +0.4 to +1.2 mV of it; the step deck's counts 1 and 2 sit 4.3 to
+  4.6 mV lower on both bitlines. The runs point at the write cycle: a compute cycle that follows one reads both
+  bitlines about 4.5 mV lower at tt than one that follows none (nearly the same on both columns, so a decision moves little);
+  the bitlines are within 0.2 mV of VDD at CLK rise in both cases, and the pulse is 0.2 % longer after a write
+  (429.4 against 428.4 ps). Its cause is not found yet. The capacitance matrix does not depend on the injected
+  charge (121.4 fF for BLB_C at 2 counts, 121.9 fF at 8), and cells on floating test bitlines of 122 fF gave the
+  same bitlines as on held ones within 0.03 mV (scratch runs).
+- Not mended in this round. Next: find what a write leaves in the following compute cycle (and whether the
+  model should carry it); then the 1.3 % a step (the word lines lift the bitlines by up to 150 mV above VDD during
+  the pulse, which the held cells of the parameter deck do not see).
