@@ -7,10 +7,11 @@ nulled at every start-up by a 6-bit successive-approximation trim that the logic
 decision at one count from the threshold, for thresholds 1 to 15, from 1.0 to 1.32 V and -20 to 85 C, over
 corners and mismatch.
 
-State: every block as transistors; the sense amplifier redesigned (a first stage at a fixed current from a
-constant-gm bias, a switched trim) and drawn with its trim array, the precharge drawn; the logic in the loop
-through ngspice's d_cosim, with recalibration on request and every 2^CAL_EVERY cycles. Not built yet: the
-model, yield, the logic's own bench and flow, and the datasheet (signoff/pending lists every open item).
+State: every block as transistors; the sense amplifier (a first stage at a fixed current from a constant-gm
+bias, a switched trim) drawn with its trim array, and the precharge drawn; the logic in the loop through
+ngspice's d_cosim, with recalibration on request and every 2^CAL_EVERY cycles; a real-number model of the
+column (model/) with its agreement and yield benches; the logic's own self-checking bench, reset test and
+stock OpenROAD flow; a datasheet (doc/datasheet.md). signoff/pending lists every open item.
 
 ## Block diagram
 
@@ -80,8 +81,8 @@ case and the run that covers it; doc/design_notes.md each design failure met.
 ## Set-up and use
 
 The project needs `signoff` (the sign-off command; it is installed on this machine and is not part of the
-repository), ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 and the IHP SG13G2 kit under
-$PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
+repository), ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under
+$FLOW_HOME, KLayout, Python 3 and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
 failing item stands in signoff/pending.
 
 ```
@@ -116,6 +117,12 @@ yourself at least every 10 ms divided by your rate in K/ms. rtl/notes.md has the
   decide: typed out by benches/gen_cosim.py with their harness programs; bias, by hand), the command benches
   benches/offset.py and benches/decide.py (full deck at a corner, short deck for a mismatch sample), and the
   runs outside CI (benches/crossings.py, mk/crossings.mk; results in doc/crossings.md).
+- model/: the column's real-number model (model/macsum_model.sv) and its testbenches; benches/model.py (model
+  against transistors), benches/model_yield.py (yield over 10,000 model samples), benches/model_records.py
+  (`make model-linearity`, `make model-calibration`; results in doc/model.md).
+- rtl/tests/tb_logic.sv and rtl/tests/tb_reset.sv: the logic's self-checking bench and reset test around the
+  model (benches/logic.py, `make logic-bench`). flow/: the logic's stock OpenROAD flow (flow/run.py, `make flow`;
+  doc/flow.md).
 - layout/: the gdstk script that draws the sense amplifier and the precharge (layout/draw.py; the GDS is built,
   never committed), the kit's KLayout LVS as the project's own check (layout/klayout_lvs.py) and the own LU.b and
   wide-line spacing check (layout/kit_rules.py); doc/layout_*.png.
