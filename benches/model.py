@@ -10,7 +10,10 @@ At the run's corner, block simulations give the model's parameters (model/macsum
 - capacitance: five copies of the column (column/column.sp with its four bitlines brought out as ports), no row
   fired; one copy is the reference, each other one gets a current pulse out of one bitline over the word-line
   window. The bitlines' moves at SAE rise against the reference's give the 4 x 4 response matrix, whose inverse is
-  the capacitance matrix c_ab (a, b: 0 BLB_C, 1 BL_C, 2 BLB_R, 3 BL_R).
+  the capacitance matrix c_ab (a, b: 0 BLB_C, 1 BL_C, 2 BLB_R, 3 BL_R). The copies' first cycle is a compute with
+  no row fired (set w0: c_ab, dv0_a_mv), or a write that pulls BLB_C (w1), BLB_R (w2) or both (w3) to ground
+  (c_wN_ab, dv0_wN_a_mv): such a write kicks the sense amplifier's common source, which is still settling at the
+  next compute. Four decks, two ngspice processes at a time.
 - sense amplifier (benches/offset.py's bench, nominal devices): offset at code 32 and count 0, trim step from
   codes 0 and 63, and the offset's move from count 0 to count 15 at code 32.
 It writes the parameter file, runs the model in Icarus for counts 0..16 as the step deck runs them (compute column:
@@ -21,6 +24,7 @@ sense time over counts 0..16, with the per-count figures beside it.
 Exit status 1 when a simulation fails or its output cannot be read, 2 for a missing environment or file.
 Environment (signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_CORNER.
 """
+import concurrent.futures
 import math
 import os
 import re
@@ -40,6 +44,8 @@ T_CLK_HIGH = 4e-9        # deck's 8 ns clock; figures come from the second (the 
 T_PERIOD = 8e-9          # from a cycle, as in every bench; the first cycle's pulse was 5 % shorter)
 T_END = T_CLK_RISE + T_PERIOD + T_CLK_HIGH
 INJECT_COUNTS = 8        # capacitance deck: charge of about 8 cells' pulses into one bitline
+T_INPUT = 0.53e-9        # inputs change this long after CLK fall, as in the step deck
+WRITES = {1: (1, 0), 2: (0, 1), 3: (1, 1)}   # history w: (DC, DR) of the write before the compute
 NODES = ("blbc", "blc", "blbr", "blr")
 SA_COUNT = 15            # the sense amplifier's common-mode move: count 15 against count 0
 MODEL_SRC = ROOT / "model" / "macsum_model.sv"
@@ -282,22 +288,32 @@ def cell_params(values, vdd):
     return t_wl, out
 
 
-def cap_deck(header, netlist, column_text, vdd, t_on, t_off, current):
-    """Five column copies, a current pulse out of one bitline in each of four (see the module's docstring)."""
+def cap_deck(header, netlist, column_text, vdd, t_on, t_off, current, write=None):
+    """Five column copies, a current pulse out of one bitline in each of four (see the module's docstring). With
+    write = (DC, DR), the first cycle is a write of that data (WR from a kit inverter, falling T_INPUT after CLK
+    fall), else a compute with no row fired."""
     lines = ["* model bench: bitline capacitance matrix (benches/model.py)",
              f".include {header}", f".include {netlist}", probe_column(column_text),
              "VDD vdd 0 {vdd}"] + clock_lines()
+    if write is None:
+        ports = "lo lo lo"
+    else:
+        t_wr = T_CLK_RISE + T_CLK_HIGH + T_INPUT
+        lines += [f"VS_wr s_wr 0 PWL(0 0 {t_wr:.6g} 0 {t_wr + 0.1e-9:.6g} {{vdd}})",
+                  "RS_wr s_wr g_wr 1k", "XI_wr wr g_wr vdd 0 sg13g2_inv_1"]
+        ports = "wr " + " ".join("hi" if bit else "lo" for bit in write)
     for j in range(5):
         rows = " ".join(f"in{j}_{r}" for r in range(32))
         lines += [f"XIN{j}_{r} in{j}_{r} hi vdd 0 sg13g2_inv_1" for r in range(32)]
-        lines.append(f"XCOL{j} {rows} clk lo lo lo lo hi lo lo lo lo lo dec{j} vdd 0 "
+        lines.append(f"XCOL{j} {rows} clk {ports} lo hi lo lo lo lo lo dec{j} vdd 0 "
                      f"blc{j} blbc{j} blr{j} blbr{j} column_probe")
         lines.append(f"XDECL{j} decl{j} dec{j} vdd 0 sg13g2_buf_1")
     for j, node in enumerate(NODES, start=1):
         lines.append(f"IINJ{j} {node}{j} 0 PULSE(0 {current:.6g} {t_on:.6g} 20p 20p {t_off - t_on - 20e-12:.6g} 1)")
     c = [".control", "set num_threads=1", f"tran 5p {T_END:g}", "let vh = v(vdd)[0] / 2"]
+    rise = 2 if write is None else 1          # a write does not raise SAE
     for j in range(5):
-        c.append(f"meas tran tsae{j} when v(xcol{j}.sae)=vh rise=2")
+        c.append(f"meas tran tsae{j} when v(xcol{j}.sae)=vh rise={rise}")
         for node in NODES:
             c.append(f"meas tran v_{node}{j} find v({node}{j}) at=tsae{j}")
     c += [".endc", ".end"]
@@ -308,13 +324,14 @@ def cap_names():
     return [f"v_{n}{j}" for j in range(5) for n in NODES]
 
 
-def cap_params(values, charge, vdd):
+def cap_params(values, charge, vdd, w=0):
     """c_ab (fF) from the copies' moves against the reference copy, and dv0_a_mv, the reference copy's bitlines at
-    sense time against VDD (no row fired)."""
+    sense time against VDD (no row fired); for history w > 0 the names are c_wN_ab and dv0_wN_a_mv."""
     moves = [[values[f"v_{n}{j}"] - values[f"v_{n}0"] for n in NODES] for j in range(1, 5)]
     c = capacitance_matrix(moves, charge)
-    out = {f"c_{a}{b}": c[a][b] * 1e15 for a in range(4) for b in range(4)}
-    out.update({f"dv0_{a}_mv": (values[f"v_{n}0"] - vdd) * 1e3 for a, n in enumerate(NODES)})
+    tag = f"w{w}_" if w else ""
+    out = {f"c_{tag}{a}{b}": c[a][b] * 1e15 for a in range(4) for b in range(4)}
+    out.update({f"dv0_{tag}{a}_mv": (values[f"v_{n}0"] - vdd) * 1e3 for a, n in enumerate(NODES)})
     return out
 
 
@@ -379,11 +396,17 @@ def characterise(folder, header, netlist, vdd, temp, sa=True):
     current = INJECT_COUNTS * tables["i_one_0"] * 1e-6
     charge = current * t_wl
     t_on = cv["twl_on"] - cv["tck"] + T_CLK_RISE + T_PERIOD      # the injection in the second cycle
-    caps = run_ngspice(folder, "caps", cap_deck(header, netlist, column_text, vdd, t_on, t_on + t_wl, current))
-    cmat = cap_params(parse_values(caps, cap_names()), charge, vdd)
+    def caps(w):
+        where = folder if w == 0 else folder / f"caps_w{w}"
+        where.mkdir(parents=True, exist_ok=True)
+        deck = cap_deck(header, netlist, column_text, vdd, t_on, t_on + t_wl, current, WRITES.get(w))
+        return cap_params(parse_values(run_ngspice(where, "caps", deck), cap_names()), charge, vdd, w)
+
     params = {"vdd": vdd, "t_wl_ns": t_wl * 1e9, "n_v": N_V, "v_step": v_step(vdd)}
     params.update(tables)
-    params.update(cmat)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        for cmat in pool.map(caps, range(4)):
+            params.update(cmat)
     if sa:
         f = sa_nominal(folder, header, netlist, vdd, temp)
         params.update({"sa_offset_mv": f["offset"] * 1e3, "sa_lsb_mv": f["lsb"] * 1e3,
@@ -428,6 +451,9 @@ def main():
     print(f"t_wl_ps = {params['t_wl_ns'] * 1e3:.2f}")
     print(f"i_one_ua = {params['i_one_0']:.4f}")
     print(f"c_blbc_ff = {params['c_00']:.3f}")
+    for w in WRITES:
+        print(f"c_blbc_w{w}_ff = {params[f'c_w{w}_00']:.3f}")
+        print(f"dv0_blbc_w{w}_mv = {params[f'dv0_w{w}_0_mv']:.3f}")
     print(f"sa_lsb_mv = {params['sa_lsb_mv']:.4f}")
     print(f"worst_count = {at:d}")
     print(f"bl_error_mv = {error * 1e3:.3f}")

@@ -3,7 +3,7 @@
 #                (tests/test_model.py, tests/test_yield.py, tests/test_model_records.py; about 15 s; `make pytest`
 #                runs them too)
 #   model-tt     the model bench at typical: block simulations, the model against the step deck, counts 0..16
-#                (signoff sim, about 8 minutes on one core)
+#                (signoff sim, about 12 minutes, two ngspice processes while the capacitance decks run)
 #   yield-sim    the yield bench at ss_hot: 10,000 model samples, sigmas from block simulations under the kit's
 #                mismatch library (signoff sim, two cores)
 # signoff runs both benches in `signoff run signoff/macsum.toml` (rows model_agreement and yield).

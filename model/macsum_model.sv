@@ -10,6 +10,13 @@
 //              there is 1 feeds it with i_zero(V) (the load of fired zero
 //              cells). C is the 4 x 4 capacitance matrix of BLB_C, BL_C,
 //              BLB_R, BL_R (ground and coupling capacitances).
+//   history:   a write that pulls BLB_C (DC = 1) or BLB_R (DR = 1) to
+//              ground swings the sense amplifier's input gates, which kick
+//              the input pair's common source up; it is still settling at
+//              the next compute, where the bitlines see another C and dv0.
+//              The compute after such a write uses the set measured after
+//              it (w1: DC = 1, w2: DR = 1, w3: both); any other compute uses
+//              the set measured after a compute (w0).
 //   sense:     DEC = 1 when V(INP) - V(INN) < offset, with INP = BLB_C and
 //              INN = BLB_R (compute) or BL_C (read, RD = 1);
 //              offset = off0 + (T - 32) * lsb + shift * (VDD - Vcm) / drop15.
@@ -35,7 +42,9 @@
 // reference column, else the column decides and DEC changes one sense delay
 // (1 ns) after CLK rise and holds until the next decision.
 //
-// Tasks for benches: draw_mismatch(seed) redraws the mismatch in place;
+// Tasks for benches: set_offset_mv(mv) sets the offset at code 32 and
+// count 0 (off0) to mv, until the next call or draw; draw_mismatch(seed)
+// redraws the mismatch in place;
 // sense(x, r, rd, code, vp, vn, off) returns the two sense inputs (V) and
 // the offset for rows x and r without a clock; decide_at(x, r, rd, code,
 // dec) returns DEC for them.
@@ -65,9 +74,11 @@ module macsum_model (
     int  n_v;
     real i_one [NV_MAX];
     real i_zero[NV_MAX];
-    real cmat  [4][4];     // Maxwell capacitance matrix (F)
-    real kmat  [4][4];     // its inverse
-    real dv0   [4];        // bitline at sense time with no row fired, against VDD (V)
+    // per history w (0: after a compute, 1..3: after a write that pulled BLB_C, BLB_R, both to ground)
+    real cmat  [4][4][4];  // Maxwell capacitance matrix (F)
+    real kmat  [4][4][4];  // its inverse
+    real dv0   [4][4];     // bitline at sense time with no row fired, against VDD (V)
+    int  hist;             // the history of the next compute
     // mismatch of this sample
     real fc [ROWS];        // compute cells' current factors
     real fr [ROWS];        // reference cells' current factors
@@ -187,21 +198,27 @@ module macsum_model (
             i_one[k]  = need($sformatf("i_one_%0d", k)) * 1e-6;
             i_zero[k] = need($sformatf("i_zero_%0d", k)) * 1e-6;
         end
-        for (int a = 0; a < 4; a++)
-            for (int b = 0; b < 4; b++)
-                cmat[a][b] = need($sformatf("c_%0d%0d", a, b)) * 1e-15;
-        for (int a = 0; a < 4; a++) dv0[a] = need($sformatf("dv0_%0d_mv", a)) * 1e-3;
-        invert4();
+        // set w0 is c_ab, dv0_a_mv; sets 1..3 are c_wN_ab, dv0_wN_a_mv
+        for (int w = 0; w < 4; w++) begin
+            string tag;
+            if (w == 0) tag = "";
+            else tag = $sformatf("w%0d_", w);
+            for (int a = 0; a < 4; a++)
+                for (int b = 0; b < 4; b++)
+                    cmat[w][a][b] = need($sformatf("c_%s%0d%0d", tag, a, b)) * 1e-15;
+            for (int a = 0; a < 4; a++) dv0[w][a] = need($sformatf("dv0_%s%0d_mv", tag, a)) * 1e-3;
+            invert4(w);
+        end
     endtask
 
-    // kmat = inverse of cmat (Gauss-Jordan with partial pivoting)
-    task automatic invert4();
+    // kmat[w] = inverse of cmat[w] (Gauss-Jordan with partial pivoting)
+    task automatic invert4(input int w);
         real m[4][8];
         real f, t;
         int p;
         for (int a = 0; a < 4; a++)
             for (int b = 0; b < 8; b++)
-                m[a][b] = b < 4 ? cmat[a][b] : (b - 4 == a ? 1.0 : 0.0);
+                m[a][b] = b < 4 ? cmat[w][a][b] : (b - 4 == a ? 1.0 : 0.0);
         for (int c = 0; c < 4; c++) begin
             p = c;
             for (int a = c + 1; a < 4; a++) if (abs_r(m[a][c]) > abs_r(m[p][c])) p = a;
@@ -214,7 +231,7 @@ module macsum_model (
                 for (int b = 0; b < 8; b++) m[a][b] -= f * m[c][b];
             end
         end
-        for (int a = 0; a < 4; a++) for (int b = 0; b < 4; b++) kmat[a][b] = m[a][b + 4];
+        for (int a = 0; a < 4; a++) for (int b = 0; b < 4; b++) kmat[w][a][b] = m[a][b + 4];
     endtask
 
     function automatic real abs_r(real v);
@@ -243,6 +260,11 @@ module macsum_model (
         for (int i = 0; i < ROWS; i++) begin fc[i] = 1.0; fr[i] = 1.0; end
         off0  = off_fixed ? off_fixed_mv * 1e-3 : off_nom;
         shift = shift_nom;
+    endtask
+
+    // the offset at code 32 and count 0, for a bench that needs a known one; the shift stays
+    task automatic set_offset_mv(input real mv);
+        off0 = mv * 1e-3;
     endtask
 
     // the sigmas are read here, so a nominal run needs none
@@ -282,7 +304,7 @@ module macsum_model (
     task automatic bitlines(input logic [15:0] x, input logic [15:0] r);
         real down[4], up[4], i_net[4], k1[4], k2[4], vm[4];
         real dt;
-        for (int n = 0; n < 4; n++) begin down[n] = 0; up[n] = 0; v[n] = vdd + dv0[n]; end
+        for (int n = 0; n < 4; n++) begin down[n] = 0; up[n] = 0; v[n] = vdd + dv0[hist][n]; end
         for (int i = 0; i < ROWS; i++) begin
             if (x[i]) begin
                 if (wc[i]) begin down[0] += fc[i]; up[1] += fc[i]; end
@@ -300,13 +322,13 @@ module macsum_model (
             for (int n = 0; n < 4; n++) i_net[n] = net_current(v[n], down[n], up[n]);
             for (int a = 0; a < 4; a++) begin
                 k1[a] = 0;
-                for (int b = 0; b < 4; b++) k1[a] += kmat[a][b] * i_net[b];
+                for (int b = 0; b < 4; b++) k1[a] += kmat[hist][a][b] * i_net[b];
                 vm[a] = v[a] + 0.5 * dt * k1[a];
             end
             for (int n = 0; n < 4; n++) i_net[n] = net_current(vm[n], down[n], up[n]);
             for (int a = 0; a < 4; a++) begin
                 k2[a] = 0;
-                for (int b = 0; b < 4; b++) k2[a] += kmat[a][b] * i_net[b];
+                for (int b = 0; b < 4; b++) k2[a] += kmat[hist][a][b] * i_net[b];
             end
             for (int a = 0; a < 4; a++) v[a] += dt * k2[a];
         end
@@ -333,6 +355,7 @@ module macsum_model (
         int unsigned seed;
         wc = '0;
         wr_bits = '0;
+        hist = 0;
         DEC = 1'b0;
         read_params();
         load();
@@ -350,8 +373,10 @@ module macsum_model (
                 if (X[i]) wc[i] = DC;
                 if (R[i]) wr_bits[i] = DR;
             end
+            hist = int'(DC) + 2 * int'(DR);
         end else begin
             decide_at(X, R, RD, T, d);
+            hist = 0;
             DEC <= #(T_SENSE) d;
         end
     end

@@ -145,10 +145,11 @@ def params_text(**changes):
     p = {"vdd": 1.2, "t_wl_ns": 0.4, "n_v": 2, "v_step": 0.6, "i_one_0": 6.0, "i_one_1": 6.0,
          "i_zero_0": 0.0, "i_zero_1": 0.0, "sa_offset_mv": 0.0, "sa_lsb_mv": 1.0, "sa_shift_mv": 0.0,
          "sa_drop15_v": 0.45}
-    for a in range(4):
-        p[f"dv0_{a}_mv"] = 0.0
-        for b in range(4):
-            p[f"c_{a}{b}"] = 120.0 if a == b else 0.0
+    for tag in ("", "w1_", "w2_", "w3_"):
+        for a in range(4):
+            p[f"dv0_{tag}{a}_mv"] = 0.0
+            for b in range(4):
+                p[f"c_{tag}{a}{b}"] = 120.0 if a == b else 0.0
     p.update(changes)
     return "".join(f"{k} = {v}\n" for k, v in p.items() if v is not None)
 
@@ -249,3 +250,88 @@ def test_model_fixed_offset_moves_the_decision(tmp_path):
     out = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={path}", "+model_sa_offset_mv=-25"],
                          capture_output=True, text=True).stdout
     assert "S 2 T 1 dec 0" in out
+
+
+# ---------------------------------------------------------------- history after a write
+
+def run_history(tmp_path, text):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    path = tmp_path / "p.txt"
+    path.write_text(text)
+    vvp = tmp_path / "h.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(model.MODEL_SRC), str(CASES / "model_tb_history.sv")],
+                   check=True)
+    out = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={path}"], capture_output=True, text=True)
+    lines = {}
+    for line in out.stdout.splitlines():
+        parts = line.split()
+        if len(parts) == 5 and parts[1] == "blbc":
+            lines[parts[0]] = (float(parts[2]), float(parts[4]))
+        elif parts and parts[0] == "offset":
+            lines.setdefault("offset", []).append((float(parts[1]), int(parts[3])))
+    return out, lines
+
+
+def test_model_uses_the_set_of_the_last_write(tmp_path):
+    # dv0 of BLB_C -1, -2, -3 mV and of BLB_R -4, -5, -6 mV after writes pulling BLB_C, BLB_R, both low
+    changes = {"dv0_w1_0_mv": -1.0, "dv0_w2_0_mv": -2.0, "dv0_w3_0_mv": -3.0,
+               "dv0_w1_2_mv": -4.0, "dv0_w2_2_mv": -5.0, "dv0_w3_2_mv": -6.0}
+    out, got = run_history(tmp_path, params_text(**changes))
+    assert "FATAL" not in out.stdout + out.stderr
+    assert got["start"] == pytest.approx((1.2, 1.2), abs=1e-9)
+    assert got["w00"] == pytest.approx((1.2, 1.2), abs=1e-9)
+    assert got["w10"] == pytest.approx((1.199, 1.196), abs=1e-9)
+    assert got["w01"] == pytest.approx((1.198, 1.195), abs=1e-9)
+    assert got["w11"] == pytest.approx((1.197, 1.194), abs=1e-9)
+    assert got["again"] == pytest.approx((1.2, 1.2), abs=1e-9)       # a compute clears the history
+    assert got["w11_w00"] == pytest.approx((1.2, 1.2), abs=1e-9)     # the last write counts
+
+
+def test_model_capacitance_after_a_write_sets_the_step(tmp_path):
+    # after a write of DC = 1 the bitlines see 60 fF instead of 120: the step doubles from count 1 on
+    changes = {f"c_w1_{a}{a}": 60.0 for a in range(4)}
+    out = run_counts(tmp_path, params_text(**changes))
+    got = model.read_model_counts(out.stdout.splitlines())
+    assert got[0][1] == pytest.approx(1.2, abs=1e-9)
+    assert got[1][1] == pytest.approx(1.2 - 0.040, abs=1e-6)
+    assert got[16][1] == pytest.approx(1.2 - 0.640, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["c_w2_13", "dv0_w3_1_mv"])
+def test_model_stops_without_a_history_set(tmp_path, name):
+    out = run_counts(tmp_path, params_text(**{name: None}))
+    assert "FATAL" in out.stdout + out.stderr
+
+
+def test_set_offset_mv_moves_the_decision_both_ways(tmp_path):
+    out, got = run_history(tmp_path, params_text())
+    assert got["offset"] == [(pytest.approx(1.5), 1), (pytest.approx(-1.5), 0)]
+
+
+def test_cap_deck_first_cycle_is_the_history():
+    args = ("h.spice", "c.spice", (ROOT / "column" / "column.sp").read_text(), 1.2, 11e-9, 11.4e-9, 50e-6)
+    plain = model.cap_deck(*args)
+    assert "VS_wr" not in plain and plain.count(" clk lo lo lo lo hi lo lo lo lo lo dec") == 5
+    deck = model.cap_deck(*args, write=(1, 0))
+    assert deck.count(" clk wr hi lo lo hi lo lo lo lo lo dec") == 5
+    assert "VS_wr s_wr 0 PWL(0 0 6.53e-09 0 6.63e-09 {vdd})" in deck    # WR falls 0.53 ns after CLK fall
+    assert model.cap_deck(*args, write=(0, 1)).count(" clk wr lo hi lo hi") == 5
+    # SAE rises in both cycles of the plain deck, in the second only after a write
+    assert plain.count("sae)=vh rise=2") == 5 and deck.count("sae)=vh rise=1") == 5
+
+
+def test_cap_params_names_by_history():
+    c = np.array([[120, -6, -6.5, 0], [-6, 78, -2, 0], [-6.5, -2, 122, -5.8], [0, 0, -5.8, 70]]) * 1e-15
+    q = 2e-15
+    k = np.linalg.inv(c)
+    values = {f"v_{n}0": 1.2 - 0.001 * (a + 1) for a, n in enumerate(model.NODES)}
+    for j in range(1, 5):
+        for i, n in enumerate(model.NODES):
+            values[f"v_{n}{j}"] = values[f"v_{n}0"] - k[i, j - 1] * q
+    plain = model.cap_params(values, q, 1.2)
+    after = model.cap_params(values, q, 1.2, w=2)
+    assert plain["c_00"] == pytest.approx(120.0) and plain["c_13"] == pytest.approx(0.0, abs=1e-9)
+    assert after["c_w2_22"] == pytest.approx(122.0) and after["c_w2_01"] == pytest.approx(-6.0)
+    assert after["dv0_w2_1_mv"] == pytest.approx(-2.0)
+    assert "c_00" not in after and "dv0_0_mv" not in after

@@ -9,7 +9,7 @@
 // (+model_params=PATH, tests/cases/logic_model.params) and the sense
 // amplifier's offset, fixed at start-up by the model's plusarg
 // +model_sa_offset_mv=X and moved by the bench at every search (the model's
-// off0): to either end of the trim range, just beyond both ends (the code
+// task set_offset_mv): to either end of the trim range, just beyond both ends (the code
 // must stop at 0 or 63), and drifts of up to 3 LSB either way between
 // searches. No figure of the column is judged here, only the logic.
 //
@@ -120,7 +120,7 @@ module tb_logic #(
     real offset_lsb = 0.0;
     task automatic set_offset(input real o);
         offset_lsb = o;
-        u_col.off0 = o * u_col.lsb;
+        u_col.set_offset_mv(o * u_col.lsb * 1e3);
     endtask
     task automatic want_code(output int code);
         logic d;

@@ -320,3 +320,38 @@ Each was seen on the netlist that signoff extracted from an earlier draft (`sign
 - Not mended in this round. Next: find what a write leaves in the following compute cycle (and whether the
   model should carry it); then the 1.3 % a step (the word lines lift the bitlines by up to 150 mV above VDD during
   the pulse, which the held cells of the parameter deck do not see).
+
+## Model against the transistors, attempt 2: a write kicks the sense amplifier's common source (row model_agreement, open)
+- Seen: model bench at tt, bl_error_mv = 12.17 (working run of 2026-12-25, sense amplifier and precharge
+  extracted): the model's BLB_C and BLB_R about 4 mV too high from count 1 on, where every count follows a write.
+- Runs (scratch, tt, the step deck cut after count 1, same kit and netlists): with the write cycle (DC = 1, DR =
+  0) BLB_R at count 1 read 1.18057 V; with the same cycle as a write of DC = 0 (no BLB low) 1.18458 V; with DC =
+  DR = 1 1.18397 V; with a compute instead of the write (the row's 1 set by .ic) 1.18331 V (50 ps step). At CLK
+  rise the bitlines were 0.25 mV below VDD after the write and within 0.01 mV after the others: the precharge
+  residue after a full-swing write is within the plan's 0.5 mV.
+- Cause: the sense amplifier's input gate on the written side (GP for BLB_C) follows its bitline to ground and
+  back to VDD at precharge; rising, it kicks the input pair's common source S from 0.815 V to 1.036 V (its level
+  after a compute is 0.841 V), and the trickle device lets S down at about 35 mV/ns: 0.935 V at the next CLK
+  rise and still falling through the word-line pulse, which pulls both gates, so both bitlines, down. With
+  both BLB low in the write the two gates rise together and the kick is small. The write leaves the next compute
+  a common-mode move of about -3.7 mV at tt (differential about 0.3 mV); it is not the precharge residue, and
+  the plan has no budget for it.
+- Fix (model and its extraction): the model keeps the history of the last operation (w0 after a compute or a
+  write that pulls neither BLB low, w1 DC = 1, w2 DR = 1, w3 both) and a capacitance matrix and dv0 for each,
+  measured by the capacitance deck with a write of that data in its first cycle (benches/model.py, four decks,
+  two processes at a time). At tt: dv0 of BLB_C 18.10 mV (w0), 14.53 (w1), 14.54 (w2), 18.08 (w3); C(BLB_C)
+  121.87, 121.54, 121.54, 121.88 fF. model/tb_counts.sv now starts with a compute cycle, as the step deck does.
+- Figure: bl_error_mv = 7.69 at count 16 (`signoff sim signoff/macsum.toml model --corner tt`, working run of
+  2026-12-25, 12.4 minutes, 19.3 CPU-minutes): BLB_C / BLB_R errors 1.48 / 1.23 mV at count 0, 1.89 / 1.25 at
+  count 1, 4.04 / 3.69 at count 8, 7.69 / 7.55 at count 16. The row stays missed.
+- What is left (scratch runs, tt): (1) the step deck's 50 ps time step reads the bitlines low against a 5 ps
+  step by 0.76 to 0.80 mV at count 0, 0.62 to 0.64 at count 1, 1.09 (BLB_R) at count 8 and 1.29 at count 16; a 2 ps
+  step moves them by 0.1 mV or less from 5 ps. The model's decks run at 5 ps. (2) With no write and a 5 ps step,
+  the model still lies above the transistors by 0.43 mV at count 0, 2.27 at count 8 and 4.71 at count 16 on
+  BLB_R (about 1.2 % short a step). The step deck's word lines are 435.1 ps wide at count 0 and 436.0 to 436.3
+  ps at count 1, the parameter deck's 432.9 ps: the pulse depends on how many rows fire (WLEN's load grows with
+  each fired NAND); the parameter deck with 16 rows fired instead of 30 gave 435.1 ps and 0.58 % more charge a
+  cell. The column fires 16 + k rows at count k, so this moves counts 1 to 13 by up to about 0.5 mV and count 16
+  hardly at all: it does not explain the 4.7 mV at count 16, whose cause is not found. The word lines
+  lift the bitlines by up to 120 mV during the pulse; held 50, 100 and 150 mV above VDD a cell draws 0.26, 0.51
+  and 0.74 % more charge than at VDD, which explains at most a few tenths of a per cent. Not mended in this round.

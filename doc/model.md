@@ -12,6 +12,13 @@ at the corner you run; the model has no defaults.
   capacitances). A fired cell whose node on a bitline's side is 0 draws i_one(V) from it; a fired cell whose
   node there is 1 feeds it i_zero(V) (the load of fired zero cells). Each cell's current carries its own
   mismatch factor. The model integrates with the midpoint rule (16 steps by default).
+- History. A write pulls BLB_C (DC = 1) or BLB_R (DR = 1) to ground, and with it the sense amplifier's input
+  gate on that side; when the bitline is precharged again, that gate kicks the input pair's common source up
+  (about 0.2 V at tt), and the source is still settling at the next compute: the pair sits deeper in weak
+  inversion and the bitlines see another C and dv0 (about 4 mV lower at count 1 at tt). The model keeps one set
+  of C and dv0 for each history: w0 after a compute or a write that pulls neither BLB low, w1 after a write with
+  DC = 1 only, w2 with DR = 1 only, w3 with both. A compute uses the set of the operation before it. The sets
+  are measured with the benches' 8 ns clock; a longer clock leaves the source more time to settle.
 - Sense amplifier. DEC = 1 when V(INP) - V(INN) < offset, INP = BLB_C, INN = BLB_R (compute) or BL_C (read,
   RD = 1), offset = off0 + (T - 32) lsb + shift (VDD - Vcm) / drop15, Vcm the inputs' mean, drop15 the
   common-mode drop at count 15. off0 is the offset at code 32 and count 0; shift is its move from count 0 to
@@ -25,7 +32,8 @@ at the corner you run; the model has no defaults.
 |---|---|---|
 | t_wl_ns | word-line pulse, 50 % to 50 % | timing block, 32 word-line drivers with their row inputs from kit inverters, second cycle of the 8 ns clock |
 | i_one_k, i_zero_k (uA), n_v, v_step | cell current at bitline VDD - k v_step: charge from CLK rise to SAE rise over t_wl | the same deck, 15 cells storing 1 and 15 storing 0 on bitlines held at their levels |
-| c_ab (fF), dv0_a_mv | capacitance matrix; bitline at sense time with no row fired | five copies of column/column.sp with the bitlines as ports; a current pulse of about 8 cells' charge out of one bitline in each of four copies; moves read at SAE rise against the fifth |
+| c_ab (fF), dv0_a_mv | capacitance matrix; bitline at sense time with no row fired (history w0) | five copies of column/column.sp with the bitlines as ports, first cycle a compute with no row fired; a current pulse of about 8 cells' charge out of one bitline in each of four copies in the second cycle; moves read at SAE rise against the fifth |
+| c_wN_ab (fF), dv0_wN_a_mv | the same after a write (N = 1: DC = 1, DR = 0; 2: DC = 0, DR = 1; 3: both) | the same five copies with a write of that data in the first cycle (WR from a kit inverter, falling 0.53 ns after CLK fall as in the step deck); four decks, two ngspice processes at a time |
 | sa_offset_mv, sa_lsb_mv, sa_shift_mv, sa_drop15_v | offset at code 32; trim step ((off(63) - off(0)) / 63); move from count 0 to 15 | sense amplifier alone, benches/offset.py's bench, nominal devices |
 | sigma_cell, sigma_offset_mv, sigma_shift_mv | mismatch sigmas (needed only with a seed) | benches/model_yield.py, under the kit's mismatch library |
 
@@ -35,33 +43,36 @@ at the corner you run; the model has no defaults.
 |---|---|
 | +model_params=PATH | the parameter file; a missing file, a missing or repeated name or a garbled line stops the run ($fatal) |
 | +model_seed=N | draws each cell's current factor and the sense amplifier's off0 and shift; without it, nominal devices |
-| +model_sa_offset_mv=X | sets off0 to X mV (for a logic bench that needs a known offset); the shift stays |
+| +model_sa_offset_mv=X | sets off0 to X mV at start-up (for a logic bench that needs a known offset); the shift stays |
 | +model_steps=N | integration steps (16; 8 moves count 16 by 0.02 mV against 256) |
 
-A bench can also call `draw_mismatch(seed)`, `sense(...)` and `decide_at(...)` (model/tb_yield.sv does).
+A bench can also call these tasks:
+- `set_offset_mv(mv)`: sets off0 to mv (mV) at run time, until the next call or `draw_mismatch`; the shift
+  stays (rtl/tests/tb_logic.sv moves the offset this way at every search);
+- `draw_mismatch(seed)`, `sense(...)` and `decide_at(...)` (model/tb_yield.sv does); `sense` and `decide_at`
+  use the history of the last clocked operation (w0 in a bench that never clocks the model).
 
 ## Benches
 
 - `model` (signoff/macsum.toml, row model_agreement at tt): the parameters above, then the model for counts 0
   to 16 as the step deck runs them (model/tb_counts.sv) against benches/step.sp on the transistors. It prints
   bl_error_mv, the worst |model - transistors| of BLB_C and BLB_R at sense time, and each count's error.
-  `make model-tt` runs it alone (about 9 minutes on one core).
+  `make model-tt` runs it alone (about 12 minutes; two ngspice processes during the capacitance decks).
 - `yield` (row yield, stretch, ss_hot): see below. `make yield-sim`.
 - `make model-test`: the tests of both benches and of the model in Icarus (about 15 s).
 
 ## Results
 
 Model bench at tt (`signoff sim signoff/macsum.toml model --corner tt`, working run of 2026-12-25, sense
-amplifier and precharge extracted, the other leaves schematic): bl_error_mv = 12.14 against 3 (row
-model_agreement missed). The model's bitlines lie above the transistors' at every count: 1.1 to 1.5 mV at count 0,
-4.9 to 5.5 mV at count 1, then about 0.45 mV more a count, 12.1 mV at count 16. Parameters at tt: t_wl = 425 ps,
-i_one = 6.32 uA at VDD, C(BLB_C) = 121.9 fF (it carries the sense amplifier's input; BL_C 77.6 fF),
-BL-BLB coupling 5.8 fF, BLB_C-BLB_R 6.5 fF, trim step 0.82 mV. On the step deck the first count is about
-26 mV and the later ones 22 to 23 mV; every count from 1 on follows a write cycle there, and the runs point at
-that write lowering the next compute's bitlines by about 4.5 mV (cause not found yet). Column decks with no write cycle have no such first
-step: the model meets one within 0.14 to 2.33 mV at counts 0 to 8 (compute column idle) and another within 0.4
-to 1.2 mV at counts 0 to 2 (compute column firing 16 rows), about 1.3 % short a step (scratch runs at tt).
-doc/design_notes.md has the runs.
+amplifier and precharge extracted, the other leaves schematic; 12.4 minutes, 19.3 CPU-minutes): bl_error_mv =
+7.69 against 3 (row model_agreement missed; 12.17 before the model kept the write's history). The model's
+bitlines lie above the transistors' at every count: BLB_C / BLB_R 1.48 / 1.23 mV at count 0, 1.89 / 1.25 mV at
+count 1, 4.04 / 3.69 mV at count 8, 7.69 / 7.55 mV at count 16, about 0.4 mV more a count. Parameters at tt:
+t_wl = 433 ps, C(BLB_C) = 121.9 fF (it carries the sense amplifier's input; BL_C 77.7 fF), BL-BLB coupling
+5.8 fF, BLB_C-BLB_R 6.5 fF; dv0 of BLB_C 18.1 mV after a compute, 14.5 mV after a write that pulls one BLB low.
+Of the rest, scratch runs at tt put 0.6 to 1.3 mV on the step deck's 50 ps time step (the model's decks run at
+5 ps) and about 1.2 % a step on a cause not found yet; the pulse's dependence on the number of fired rows
+(435 ps with 16 rows fired, 433 ps with 30) is not in the model either. doc/design_notes.md has the runs.
 
 Planted fault long_access_blb (tests/faults/long_access_blb.patch, row step): with the BLB-side access device
 6 um long, the step bench at ss_hot printed min_step_mv = 0.13 (the compute column's writes of 1 failed;
