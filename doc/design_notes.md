@@ -354,4 +354,7 @@ Each was seen on the netlist that signoff extracted from an earlier draft (`sign
   cell. The column fires 16 + k rows at count k, so this moves counts 1 to 13 by up to about 0.5 mV and count 16
   hardly at all: it does not explain the 4.7 mV at count 16, whose cause is not found. The word lines
   lift the bitlines by up to 120 mV during the pulse; held 50, 100 and 150 mV above VDD a cell draws 0.26, 0.51
-  and 0.74 % more charge than at VDD, which explains at most a few tenths of a per cent. Not mended in this round.
+  and 0.74 % more charge than at VDD, which explains at most a few tenths of a per cent. The capacitance deck
+  with 16 counts' charge out of BLB_C moved it 0.1 % less a count than with 8, and 2 counts out of BLB_R 0.5 %
+  more: the capacitance hardly depends on the drop, and in the other direction. What is left points at the
+  cells' charge in the column against the held-bitline deck. Not mended in this round.
