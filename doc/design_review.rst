@@ -461,6 +461,54 @@ single-cell runs of the schematic at the corners. The longer word-line pulse (XC
      - -
      - Done.
 
+Cases found while building the model
+------------------------------------
+
+Found by the model bench's block simulations and scratch decks against the step deck (tt, working runs,
+doc/design_notes.md); each stands here with its fix or reason for none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 20 20 28
+
+   * - #
+     - case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result now
+   * - M1
+     - A write that pulls BLB_C low drags the sense amplifier's input gate GP with it; GP's rise at precharge
+       kicks the common source S up (0.815 to 1.036 V), and S still falls during the next word-line pulse,
+       pulling both bitlines about 3.7 mV (about 0.3 mV differential).
+     - low
+     - None in the circuit (common mode; the precharge residue itself is 0.25 mV, inside its 0.5 mV budget);
+       the model carries each write history's bitline level and capacitance.
+     - model bench (benches/model.py, four capacitance decks after writes).
+     - Modelled: count-1 error 5.4 -> 1.9 mV (working run).
+   * - M2
+     - The step deck's 50 ps largest time step reads the bitlines 0.8 (count 0) to 1.3 mV (count 16) low
+       against 5 ps.
+     - low
+     - None yet: the step row's margins (16.7 mV against 10 mV) are far larger; the model bench compares
+       against it as it stands.
+     - scratch runs of the step deck at 50, 5 and 2 ps.
+     - Open (pending: macsum:spec:model_agreement).
+   * - M3
+     - Constant rows fed by tie cells get a word-line pulse about 2 % shorter (418 against 427 ps) than rows
+       driven by a kit inverter, as the logic drives them.
+     - low
+     - None: the step, decide and column decks drive changing rows through kit inverters.
+     - model bench scratch runs.
+     - Noted.
+   * - M4
+     - With no row fired the bitlines sit 14 to 23 mV above VDD at sense time (precharge release and the
+       sense amplifier's kick); 16 rising word lines lift them by up to 150 mV during the pulse.
+     - low
+     - None: common mode on both columns; the model's dv0 carries it.
+     - model bench (dv0 parameters).
+     - Modelled.
+
 CI time
 -------
 
