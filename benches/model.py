@@ -8,9 +8,9 @@ At the run's corner, block simulations give the model's parameters (model/macsum
   50 % width t_wl is the cell's current at that bitline level: i_one (pulls its bitline down), i_zero (a fired
   zero cell feeding its bitline).
 - capacitance: five copies of the column (column/column.sp with its four bitlines brought out as ports), no row
-  fired; one copy is the reference, each other one gets a current pulse out of one bitline over the word-line
-  window. The bitlines' moves at SAE rise against the reference's give the 4 x 4 response matrix, whose inverse is
-  the capacitance matrix c_ab (a, b: 0 BLB_C, 1 BL_C, 2 BLB_R, 3 BL_R). The copies' first cycle is a compute with
+  fired; one copy is the reference, each other one gets current pulses over the word-line window (PATTERNS: both
+  BLB together, both BLB with one count more on BLB_C and one less on BLB_R, BL_C, BL_R). The bitlines' moves at
+  SAE rise against the reference's give the 4 x 4 response matrix, whose inverse is the capacitance matrix c_ab (a, b: 0 BLB_C, 1 BL_C, 2 BLB_R, 3 BL_R). The copies' first cycle is a compute with
   no row fired (set w0: c_ab, dv0_a_mv), or a write that pulls BLB_C (w1), BLB_R (w2) or both (w3) to ground
   (c_wN_ab, dv0_wN_a_mv): such a write kicks the sense amplifier's common source, which is still settling at the
   next compute. Four decks, two ngspice processes at a time.
@@ -43,7 +43,16 @@ T_CLK_RISE = 2e-9        # cell and capacitance decks: CLK low (precharge) first
 T_CLK_HIGH = 4e-9        # deck's 8 ns clock; figures come from the second (the timing block's nodes then start
 T_PERIOD = 8e-9          # from a cycle, as in every bench; the first cycle's pulse was 5 % shorter)
 T_END = T_CLK_RISE + T_PERIOD + T_CLK_HIGH
-INJECT_COUNTS = 8        # capacitance deck: charge of about 8 cells' pulses into one bitline
+INJECT_COUNTS = 8        # capacitance deck: charge of about 8 cells' pulses (q)
+DIFF_COUNTS = 1          # and one cell's more on BLB_C, one less on BLB_R, in the differential copy
+# Charge out of (BLB_C, BL_C, BLB_R, BL_R) in copies 1 to 4, in units of q. The BLB pair moves together, as in a
+# compute near its decision: the sense amplifier's input pair shares one source, which follows the pair's
+# common mode but not one input alone (8 counts out of both BLB read 1.4 % more drop than the two copies with
+# one each, scratch run at tt), so one BLB alone would give the wrong capacitance for a common-mode move.
+PATTERNS = ((1, 0, 1, 0),
+            (1 + DIFF_COUNTS / INJECT_COUNTS, 0, 1 - DIFF_COUNTS / INJECT_COUNTS, 0),
+            (0, 1, 0, 0),
+            (0, 0, 0, 1))
 T_INPUT = 0.53e-9        # inputs change this long after CLK fall, as in the step deck
 WRITES = {1: (1, 0), 2: (0, 1), 3: (1, 1)}   # history w: (DC, DR) of the write before the compute
 NODES = ("blbc", "blc", "blbr", "blr")
@@ -117,12 +126,16 @@ def worst_error(model, transistors):
     return worst, at
 
 
-def capacitance_matrix(moves, charge):
-    """Capacitance matrix from the bitlines' moves: moves[j][i] is node i's move (V, negative for a drop) when
-    `charge` (C) is drawn out of node j. The response matrix K[i][j] = -moves[j][i] / charge is the inverse of the
+def capacitance_matrix(moves, charge, patterns=None):
+    """Capacitance matrix from the bitlines' moves: moves[j][i] is node i's move (V, negative for a drop) in copy
+    j, where charge * patterns[j][b] (C) is drawn out of node b (patterns: the identity when None). The response
+    matrix K, with K P = -M (P[b][j] = charge * patterns[j][b], M[i][j] = moves[j][i]), is the inverse of the
     capacitance matrix."""
     import numpy as np
-    k = -np.array(moves, dtype=float).T / charge
+    p = charge * (np.eye(4) if patterns is None else np.array(patterns, dtype=float).T)
+    if p.shape != (4, 4) or abs(np.linalg.det(p / charge)) < 1e-9:
+        raise BenchError("the injection patterns are not four independent ones")
+    k = -np.array(moves, dtype=float).T @ np.linalg.inv(p)
     if k.shape != (4, 4) or not np.all(np.isfinite(k)):
         raise BenchError("response matrix is not 4 x 4 finite")
     if np.any(np.diag(k) <= 0):
@@ -308,8 +321,11 @@ def cap_deck(header, netlist, column_text, vdd, t_on, t_off, current, write=None
         lines.append(f"XCOL{j} {rows} clk {ports} lo hi lo lo lo lo lo dec{j} vdd 0 "
                      f"blc{j} blbc{j} blr{j} blbr{j} column_probe")
         lines.append(f"XDECL{j} decl{j} dec{j} vdd 0 sg13g2_buf_1")
-    for j, node in enumerate(NODES, start=1):
-        lines.append(f"IINJ{j} {node}{j} 0 PULSE(0 {current:.6g} {t_on:.6g} 20p 20p {t_off - t_on - 20e-12:.6g} 1)")
+    for j, pattern in enumerate(PATTERNS, start=1):
+        for node, weight in zip(NODES, pattern):
+            if weight:
+                lines.append(f"IINJ{j}_{node} {node}{j} 0 PULSE(0 {current * weight:.6g} {t_on:.6g} 20p 20p "
+                             f"{t_off - t_on - 20e-12:.6g} 1)")
     c = [".control", "set num_threads=1", f"tran 5p {T_END:g}", "let vh = v(vdd)[0] / 2"]
     rise = 2 if write is None else 1          # a write does not raise SAE
     for j in range(5):
@@ -328,7 +344,7 @@ def cap_params(values, charge, vdd, w=0):
     """c_ab (fF) from the copies' moves against the reference copy, and dv0_a_mv, the reference copy's bitlines at
     sense time against VDD (no row fired); for history w > 0 the names are c_wN_ab and dv0_wN_a_mv."""
     moves = [[values[f"v_{n}{j}"] - values[f"v_{n}0"] for n in NODES] for j in range(1, 5)]
-    c = capacitance_matrix(moves, charge)
+    c = capacitance_matrix(moves, charge, PATTERNS)
     tag = f"w{w}_" if w else ""
     out = {f"c_{tag}{a}{b}": c[a][b] * 1e15 for a in range(4) for b in range(4)}
     out.update({f"dv0_{tag}{a}_mv": (values[f"v_{n}0"] - vdd) * 1e3 for a, n in enumerate(NODES)})

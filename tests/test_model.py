@@ -85,6 +85,34 @@ def test_capacitance_matrix_recovers_a_known_matrix():
     assert np.allclose(model.capacitance_matrix(moves, 2 * q), 2 * c, rtol=1e-9)
 
 
+def test_capacitance_matrix_from_patterns_recovers_a_known_matrix():
+    c = np.array([[120, -6, -6.5, 0], [-6, 78, -2, 0], [-6.5, -2, 122, -5.8], [0, 0, -5.8, 70]]) * 1e-15
+    q = 2e-15
+    k = np.linalg.inv(c)
+    moves = [list(-k @ (q * np.array(p, dtype=float))) for p in model.PATTERNS]
+    assert np.allclose(model.capacitance_matrix(moves, q, model.PATTERNS), c, rtol=1e-9)
+    # the same moves read as single-bitline injections give another matrix: the patterns are used
+    assert not np.allclose(model.capacitance_matrix(moves, q) * 1e15, c * 1e15, rtol=1e-3)
+    # the common-mode and differential copies swapped: BLB_R would rise with charge drawn out of it
+    swapped = [moves[1], moves[0], moves[2], moves[3]]
+    with pytest.raises(model.BenchError):
+        model.capacitance_matrix(swapped, q, model.PATTERNS)
+
+
+def test_capacitance_matrix_refuses_dependent_patterns():
+    moves = [[-0.01 if i == j else 0.0 for i in range(4)] for j in range(4)]
+    with pytest.raises(model.BenchError):
+        model.capacitance_matrix(moves, 1e-15, [(1, 0, 1, 0), (2, 0, 2, 0), (0, 1, 0, 0), (0, 0, 0, 1)])
+
+
+def test_cap_deck_injects_the_patterns():
+    args = ("h.spice", "c.spice", (ROOT / "column" / "column.sp").read_text(), 1.2, 11e-9, 11.4e-9, 8e-6)
+    inj = [l.split() for l in model.cap_deck(*args).splitlines() if l.startswith("IINJ")]
+    got = {(w[1], float(w[4])) for w in inj}
+    assert got == {("blbc1", 8e-6), ("blbr1", 8e-6), ("blbc2", 9e-6), ("blbr2", 7e-6), ("blc3", 8e-6),
+                   ("blr4", 8e-6)}
+
+
 def test_capacitance_matrix_refuses_a_rising_bitline():
     moves = [[-0.01 if i == j else 0.0 for i in range(4)] for j in range(4)]
     moves[2][2] = 0.01
@@ -326,9 +354,10 @@ def test_cap_params_names_by_history():
     q = 2e-15
     k = np.linalg.inv(c)
     values = {f"v_{n}0": 1.2 - 0.001 * (a + 1) for a, n in enumerate(model.NODES)}
-    for j in range(1, 5):
+    for j, pattern in enumerate(model.PATTERNS, start=1):
+        move = -k @ (q * np.array(pattern, dtype=float))
         for i, n in enumerate(model.NODES):
-            values[f"v_{n}{j}"] = values[f"v_{n}0"] - k[i, j - 1] * q
+            values[f"v_{n}{j}"] = values[f"v_{n}0"] + move[i]
     plain = model.cap_params(values, q, 1.2)
     after = model.cap_params(values, q, 1.2, w=2)
     assert plain["c_00"] == pytest.approx(120.0) and plain["c_13"] == pytest.approx(0.0, abs=1e-9)

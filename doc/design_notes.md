@@ -358,3 +358,32 @@ Each was seen on the netlist that signoff extracted from an earlier draft (`sign
   with 16 counts' charge out of BLB_C moved it 0.1 % less a count than with 8, and 2 counts out of BLB_R 0.5 %
   more: the capacitance hardly depends on the drop, and in the other direction. What is left points at the
   cells' charge in the column against the held-bitline deck. Not mended in this round.
+
+## Model against the transistors, attempt 3: the sense amplifier's source follows the BLB pair's common mode (row model_agreement, open)
+- Seen: model bench at tt, bl_error_mv = 7.69 (working run of 2026-12-25 on this branch before the change, 12.5
+  minutes): the model's BLB_C and BLB_R 1.48 / 1.23 mV above the step deck's at count 0, 4.04 / 3.69 at count 8,
+  7.69 / 7.54 at count 16, growing about 0.4 mV a count.
+- Runs (scratch, tt, the capacitance deck's five column copies, history w0, 8 counts' charge = 21.4 fC a
+  bitline): out of BLB_C alone, BLB_C fell 176.42 mV and BLB_R 9.71 mV; out of BLB_R alone, 176.57 and 9.71 mV;
+  out of both in one copy, 188.72 mV on BLB_C and 188.86 mV on BLB_R, 1.4 % more than the sum of the two
+  single copies (186.12, 186.27 mV). The input pair's common source S read 0.870 V at SAE rise in the reference
+  copy, 0.837 V with one BLB drawn down and 0.770 V with both: S follows one input alone by about a fifth of
+  its move and both inputs together by about half, so the pair's gate-source capacitance is bootstrapped for a
+  common-mode move and not for a one-sided one. The capacitance deck drew charge out of one bitline at a time,
+  so its matrix (by superposition) gave the BLB pair a common-mode capacitance 1.3 % too large in w0.
+- Fix (extraction, benches/model.py): the four injected copies draw charge in patterns (PATTERNS): both BLB 8
+  counts; BLB_C 9 and BLB_R 7 counts (the differential about the common mode, as near a decision); BL_C alone;
+  BL_R alone. The response matrix is K = -M P^-1 (capacitance_matrix with the patterns), the model unchanged.
+  Common-mode capacitance of BLB_C (c_00 + c_02) at tt: 113.85 fF in w0 (115.36 before), 114.75 fF in w1
+  (115.05 before): after a write the kicked source sits high, the pair is further off and follows less.
+- Figure: bl_error_mv = 6.75 at count 16 (`signoff sim signoff/macsum.toml model --corner tt`, working run of
+  2026-12-25, 12.4 minutes, 19.4 CPU-minutes; sense amplifier and precharge extracted, the other leaves schematic).
+  BLB_C / BLB_R errors (model - transistors, mV): 1.33 / 1.10 at count 0, 1.79 / 1.18 at 1, 2.61 / 2.14 at 4,
+  3.54 / 3.22 at 8, 4.82 / 4.61 at 12, 6.75 / 6.63 at 16. The row stays missed.
+- Ruled out (scratch runs, tt): the word lines' lift. The capacitance deck with 16 compute and 16 reference rows
+  fired in the second cycle (cells storing 0 on the BLB side, so that only the word lines' coupling and the
+  cells' loads are added) gave the BLB pair's common-mode capacitance 114.69 fF in w1 and 113.83 fF in w0,
+  within 0.06 fF of the deck without rows.
+- What is left: counts 1 to 16 follow a write (history w1) and still lie about 0.4 mV a count high (1 % a
+  step). Not found in this round. Besides it, the step deck's 50 ps largest time step reads the bitlines 0.8 to
+  1.3 mV low against 5 ps (attempt 2, scratch runs): part of every count's error is the bench's own.

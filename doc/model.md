@@ -32,7 +32,7 @@ at the corner you run; the model has no defaults.
 |---|---|---|
 | t_wl_ns | word-line pulse, 50 % to 50 % | timing block, 32 word-line drivers with their row inputs from kit inverters, second cycle of the 8 ns clock |
 | i_one_k, i_zero_k (uA), n_v, v_step | cell current at bitline VDD - k v_step: charge from CLK rise to SAE rise over t_wl | the same deck, 15 cells storing 1 and 15 storing 0 on bitlines held at their levels |
-| c_ab (fF), dv0_a_mv | capacitance matrix; bitline at sense time with no row fired (history w0) | five copies of column/column.sp with the bitlines as ports, first cycle a compute with no row fired; a current pulse of about 8 cells' charge out of one bitline in each of four copies in the second cycle; moves read at SAE rise against the fifth |
+| c_ab (fF), dv0_a_mv | capacitance matrix; bitline at sense time with no row fired (history w0) | five copies of column/column.sp with the bitlines as ports, first cycle a compute with no row fired; in the second cycle current pulses over the word-line window out of four copies: both BLB 8 cells' charge; BLB_C 9 and BLB_R 7; BL_C 8; BL_R 8; moves read at SAE rise against the fifth, K = -M P^-1 |
 | c_wN_ab (fF), dv0_wN_a_mv | the same after a write (N = 1: DC = 1, DR = 0; 2: DC = 0, DR = 1; 3: both) | the same five copies with a write of that data in the first cycle (WR from a kit inverter, falling 0.53 ns after CLK fall as in the step deck); four decks, two ngspice processes at a time |
 | sa_offset_mv, sa_lsb_mv, sa_shift_mv, sa_drop15_v | offset at code 32; trim step ((off(63) - off(0)) / 63); move from count 0 to 15 | sense amplifier alone, benches/offset.py's bench, nominal devices |
 | sigma_cell, sigma_offset_mv, sigma_shift_mv | mismatch sigmas (needed only with a seed) | benches/model_yield.py, under the kit's mismatch library |
@@ -64,15 +64,18 @@ A bench can also call these tasks:
 ## Results
 
 Model bench at tt (`signoff sim signoff/macsum.toml model --corner tt`, working run of 2026-12-25, sense
-amplifier and precharge extracted, the other leaves schematic; 12.4 minutes, 19.3 CPU-minutes): bl_error_mv =
-7.69 against 3 (row model_agreement missed; 12.17 before the model kept the write's history). The model's
-bitlines lie above the transistors' at every count: BLB_C / BLB_R 1.48 / 1.23 mV at count 0, 1.89 / 1.25 mV at
-count 1, 4.04 / 3.69 mV at count 8, 7.69 / 7.55 mV at count 16, about 0.4 mV more a count. Parameters at tt:
-t_wl = 433 ps, C(BLB_C) = 121.9 fF (it carries the sense amplifier's input; BL_C 77.7 fF), BL-BLB coupling
-5.8 fF, BLB_C-BLB_R 6.5 fF; dv0 of BLB_C 18.1 mV after a compute, 14.5 mV after a write that pulls one BLB low.
+amplifier and precharge extracted, the other leaves schematic; 12.4 minutes, 19.4 CPU-minutes): bl_error_mv =
+6.75 against 3 (row model_agreement missed; 7.69 before the capacitance deck drew charge out of both BLB together,
+12.17 before the model kept the write's history). The model's bitlines lie above the transistors' at every
+count: BLB_C / BLB_R 1.33 / 1.10 mV at count 0, 1.79 / 1.18 mV at count 1, 3.54 / 3.22 mV at count 8, 6.75 /
+6.63 mV at count 16, about 0.34 mV more a count. Parameters at tt: t_wl = 433 ps, C(BLB_C) = 120.9 fF (it
+carries the sense amplifier's input; BL_C 77.7 fF), BL-BLB coupling 5.8 fF, BLB_C-BLB_R 7.0 fF (the input pair's
+common source follows the pair's common mode: a move of both BLB together sees 113.9 fF, 114.8 fF after a write
+that pulls one BLB low); dv0 of BLB_C 18.1 mV after a compute, 14.5 mV after a write that pulls one BLB low.
 Of the rest, scratch runs at tt put 0.6 to 1.3 mV on the step deck's 50 ps time step (the model's decks run at
-5 ps) and about 1.2 % a step on a cause not found yet; the pulse's dependence on the number of fired rows
-(435 ps with 16 rows fired, 433 ps with 30) is not in the model either. doc/design_notes.md has the runs.
+5 ps) and about 1 % a step after a write on a cause not found yet (the word lines' lift of the bitlines does not
+change the capacitance); the pulse's dependence on the number of fired rows (435 ps with 16 rows fired, 433 ps
+with 30) is not in the model either. doc/design_notes.md has the runs.
 
 Planted fault long_access_blb (tests/faults/long_access_blb.patch, row step): with the BLB-side access device
 6 um long, the step bench at ss_hot printed min_step_mv = 0.13 (the compute column's writes of 1 failed;
@@ -99,7 +102,8 @@ in all, least margin -0.57 mV); sigma_cell 3.68 % (the cell with its own word-li
 sigma_shift 1.97 mV (nominal shift -1.13 mV), trim step 0.64 mV, t_wl 783 ps, i_one 2.82 uA. 17.8 minutes,
 about 28 CPU-minutes. The sense amplifier's sigmas rest on 8 samples only (the standard error of a sigma from 8
 samples is about a quarter of it), and the model misses its agreement row (above): read the yield as the model's, not
-yet the column's.
+yet the column's. This run's parameters come from the capacitance deck before it drew
+charge out of both BLB together (above); the yield bench has not been run since.
 
 ## Long records
 
@@ -116,23 +120,23 @@ Parameters: model parameters at tt, 1.2 V, 27.0 C, from block simulations (bench
 
 | P | least step (mV) | largest step (mV) | INL (counts) |
 |---|---|---|---|
-| 2 | 20.49 | 20.51 | 0.000 |
-| 3 | 20.46 | 20.51 | 0.001 |
-| 4 | 20.44 | 20.51 | 0.003 |
-| 5 | 20.41 | 20.52 | 0.004 |
-| 6 | 20.38 | 20.52 | 0.006 |
-| 7 | 20.35 | 20.52 | 0.009 |
-| 8 | 20.32 | 20.53 | 0.012 |
-| 9 | 20.29 | 20.53 | 0.015 |
-| 10 | 20.26 | 20.53 | 0.019 |
-| 11 | 20.22 | 20.54 | 0.023 |
-| 12 | 20.19 | 20.54 | 0.029 |
-| 13 | 20.15 | 20.55 | 0.034 |
-| 14 | 20.11 | 20.56 | 0.041 |
-| 15 | 20.07 | 20.57 | 0.049 |
-| 16 | 20.03 | 20.58 | 0.057 |
+| 2 | 20.54 | 20.56 | 0.000 |
+| 3 | 20.52 | 20.57 | 0.001 |
+| 4 | 20.49 | 20.57 | 0.003 |
+| 5 | 20.46 | 20.57 | 0.004 |
+| 6 | 20.43 | 20.57 | 0.006 |
+| 7 | 20.40 | 20.58 | 0.009 |
+| 8 | 20.38 | 20.58 | 0.012 |
+| 9 | 20.34 | 20.58 | 0.015 |
+| 10 | 20.31 | 20.59 | 0.019 |
+| 11 | 20.28 | 20.59 | 0.023 |
+| 12 | 20.24 | 20.60 | 0.029 |
+| 13 | 20.20 | 20.60 | 0.034 |
+| 14 | 20.16 | 20.61 | 0.041 |
+| 15 | 20.12 | 20.62 | 0.049 |
+| 16 | 20.08 | 20.63 | 0.057 |
 
-Least decision margin over P, T = 1..15, S = T +- 1: 8.17 mV (P = 16, T = 1, S = 2), nominal devices.
+Least decision margin over P, T = 1..15, S = T +- 1: 8.10 mV (P = 16, T = 1, S = 2), nominal devices.
 <!-- end linearity -->
 
 <!-- record calibration -->
