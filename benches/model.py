@@ -13,7 +13,8 @@ At the run's corner, block simulations give the model's parameters (model/macsum
   SAE rise against the reference's give the 4 x 4 response matrix, whose inverse is the capacitance matrix c_ab
   (a, b: 0 BLB_C, 1 BL_C, 2 BLB_R, 3 BL_R). The copies' first cycle is a compute with no row fired (set w0:
   c_ab, dv0_a_mv), or a write that pulls BLB_C (w1), BLB_R (w2) or both (w3) to ground (c_wN_ab, dv0_wN_a_mv):
-  such a write kicks the sense amplifier's common source, which is still settling at the next compute. Four decks, two ngspice processes at a time.
+  such a write kicks the sense amplifier's common source, which is still settling at the next compute. Four
+  decks, two ngspice processes at a time.
 - sense amplifier (benches/offset.py's bench, nominal devices): offset at code 32 and count 0, trim step from
   codes 0 and 63, and the offset's move from count 0 to count 15 at code 32.
 It writes the parameter file, runs the model in Icarus for counts 0..16 as the step deck runs them (compute column:
