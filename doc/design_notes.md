@@ -383,7 +383,8 @@ Each was seen on the netlist that signoff extracted from an earlier draft (`sign
 - Ruled out (scratch runs, tt): the word lines' lift. The capacitance deck with 16 compute and 16 reference rows
   fired in the second cycle (cells storing 0 on the BLB side, so that only the word lines' coupling and the
   cells' loads are added) gave the BLB pair's common-mode capacitance 114.69 fF in w1 and 113.83 fF in w0,
-  within 0.06 fF of the deck without rows.
+  within 0.06 fF of the deck without rows. The charge's size: the same deck in w1 with 3, 8 and 16 counts' charge
+  gave 114.79, 114.75 and 114.55 fF, 0.2 % over the range.
 - What is left: counts 1 to 16 follow a write (history w1) and still lie about 0.4 mV a count high (1 % a
   step). Not found in this round. Besides it, the step deck's 50 ps largest time step reads the bitlines 0.8 to
   1.3 mV low against 5 ps (attempt 2, scratch runs): part of every count's error is the bench's own.
