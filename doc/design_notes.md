@@ -385,6 +385,12 @@ Each was seen on the netlist that signoff extracted from an earlier draft (`sign
   cells' loads are added) gave the BLB pair's common-mode capacitance 114.69 fF in w1 and 113.83 fF in w0,
   within 0.06 fF of the deck without rows. The charge's size: the same deck in w1 with 3, 8 and 16 counts' charge
   gave 114.79, 114.75 and 114.55 fF, 0.2 % over the range.
-- What is left: counts 1 to 16 follow a write (history w1) and still lie about 0.4 mV a count high (1 % a
-  step). Not found in this round. Besides it, the step deck's 50 ps largest time step reads the bitlines 0.8 to
+- What is left: counts 1 to 16 follow a write (history w1) and still lie about 0.34 mV a count high. A last
+  scratch run (tt, the same five copies, history w1, rows fired in the second cycle only) put it on the cells'
+  charge, not on the capacitance: 8 compute and 8 reference cells storing 1 drew BLB_C / BLB_R down 189.66 /
+  189.82 mV, an ideal pulse of 8 times the parameter deck's charge (i_one 6.135 uA at 92 mV below VDD over
+  432.9 ps, 21.25 fC) out of both BLB 186.10 / 186.25 mV: 1.9 % more, and BL_C and BL_R moved by the same ratio.
+  About 0.6 % of it is the longer pulse with 16 rows fired instead of the parameter deck's 30 (attempt 2); the
+  rest, about 1.3 %, is charge that a cell gives in the column and not on a held bitline, cause not found in this
+  round (attempt 1 saw no such excess on plain 122 fF capacitors). Besides it, the step deck's 50 ps largest time step reads the bitlines 0.8 to
   1.3 mV low against 5 ps (attempt 2, scratch runs): part of every count's error is the bench's own.
