@@ -73,8 +73,9 @@ carries the sense amplifier's input; BL_C 77.7 fF), BL-BLB coupling 5.8 fF, BLB_
 common source follows the pair's common mode: a move of both BLB together sees 113.9 fF, 114.8 fF after a write
 that pulls one BLB low); dv0 of BLB_C 18.1 mV after a compute, 14.5 mV after a write that pulls one BLB low.
 Of the rest, scratch runs at tt put 0.6 to 1.3 mV on the step deck's 50 ps time step (the model's decks run at
-5 ps) and about 1 % a step after a write on a cause not found yet (the word lines' lift of the bitlines does not
-change the capacitance); the pulse's dependence on the number of fired rows (435 ps with 16 rows fired, 433 ps
+5 ps) and about 1 % a step after a write: in the column, 8 + 8 fired cells draw the BLB pair 1.9 % further than
+an ideal pulse of the parameter deck's charge (0.6 % of it the longer pulse with fewer rows fired, the rest not
+found yet; the word lines' lift of the bitlines does not change the capacitance); the pulse's dependence on the number of fired rows (435 ps with 16 rows fired, 433 ps
 with 30) is not in the model either. doc/design_notes.md has the runs.
 
 Planted fault long_access_blb (tests/faults/long_access_blb.patch, row step): with the BLB-side access device
