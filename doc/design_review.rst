@@ -512,12 +512,14 @@ doc/design_notes.md); each stands here with its fix or reason for none.
 CI time
 -------
 
-From the clean-clone CI run of ``.ci/run`` on commit d3b5aa9 (2026-12-25, 8 cores, ``signoff run`` with its
-default workers; 64.5 minutes in all, against the plan's 45): each run's time from its run folder's first file
-to its last. ``signoff run`` on signoff/macsum.toml took 55.6 minutes (54.5 of them its spec check),
-signoff/precharge.toml 0.8 and signoff/sense_amp.toml 6.3; the steps before them (packages, generated files,
-logic build and tests, Python tests, the layouts with the kit's KLayout LVS and DRC and the own rule check)
-took about 2 minutes. The open item stands in signoff/pending (budget_ci).
+From the clean-clone CI run of ``.ci/run`` on commit 4629b3f (2026-12-25, 8 cores, ``signoff run`` with its
+default workers; 93 minutes in all, against the plan's 45 and CI's 120): each run's time from its run folder's
+first file to its last. ``signoff run`` on signoff/macsum.toml took 84.4 minutes (74.0 of them its spec check,
+10.4 its three planted faults), signoff/precharge.toml 0.8 and signoff/sense_amp.toml 6.0; the steps before them
+took about 2 minutes. Each run is one ngspice thread except the yield bench (up to 4 processes at once, about
+28 CPU-minutes), the model bench (two at once, about 19 CPU-minutes) and the flow (2 cores), where the last
+column is the run's wall time. The CI run of 0f9b1e6 took 100 minutes beside a helper's simulations on 3 cores.
+The open item stands in signoff/pending (budget_ci).
 
 .. list-table::
    :header-rows: 1
@@ -528,33 +530,52 @@ took about 2 minutes. The open item stands in signoff/pending (budget_ci).
      - CPU-minutes, all runs
    * - macsum, offset (extracted sense amplifier)
      - 5 corners + 40 samples at ss_hot
-     - 4.4 to 7.1 min
-     - 220.5
+     - 3.9 to 6.3 min
+     - 201.2
    * - macsum, decide (full deck at the corners, short deck for the samples)
      - 5 corners + 40 samples at ss_hot
-     - 2.6 to 5.3 min
-     - 136.7
+     - 2.2 to 7.4 min
+     - 140.0
    * - macsum, column (extracted sense amplifier and precharge)
      - 5 corners
-     - 9.5 to 10.6 min
-     - 49.6
+     - 11.1 to 12.3 min
+     - 58.3
    * - macsum, step
      - 5 corners
-     - 3.3 to 4.6 min
-     - 19.8
-   * - macsum, disturb, cycle, energy, bias
-     - 5, 5, 1 and 5 runs
-     - 0.2 to 1.5 min
-     - 11.6
+     - 2.9 to 4.0 min
+     - 17.7
+   * - macsum, yield (model, its block simulations under mismatch)
+     - ss_hot
+     - 22.1 min
+     - 22.1
+   * - macsum, model (block simulations and the step deck)
+     - tt
+     - 13.0 min
+     - 13.0
+   * - macsum, energy (nine runs in one deck)
+     - tt
+     - 5.6 min
+     - 5.6
+   * - macsum, flow (OpenROAD, 2 cores)
+     - once
+     - 1.8 min
+     - 1.8
+   * - macsum, logic (Icarus)
+     - once
+     - 0.3 min
+     - 0.3
    * - sense_amp, offset
      - 5 corners
-     - 5.1 to 6.3 min
-     - 28.5
+     - 5.0 to 6.0 min
+     - 27.8
    * - precharge, cycle
      - 5 corners
      - 0.6 to 0.7 min
      - 3.2
+   * - macsum, bias, cycle, disturb
+     - 5, 5, 5 runs
+     - 0.1 to 1.1 min
+     - 9.1
 
-The previous CI run (commit f8d87d1) took 111 minutes and failed; its offset bench took 453 CPU-minutes. The
-offset bench now searches with 0.125 mV steps, and on a mismatch sample reads only the rows judged on samples
-(pre-trim offset, residual, drift, recalibration), which halved it.
+Added since the CI run of d3b5aa9 (64.5 minutes): the model, yield, logic and flow benches, the energy bench's
+nine runs, and two planted faults (long_access_blb reruns the step bench at the five corners).

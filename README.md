@@ -47,16 +47,17 @@ kit's devices, `make design-tables`).
 
 The design is not signed off: `signoff run` ends SIGNOFF OPEN on signoff/macsum.toml and
 signoff/precharge.toml (every failing item stands in signoff/pending) and SIGNOFF PASS on
-signoff/sense_amp.toml. The figures below are from one CI run: `.ci/run` on a clean clone of commit d3b5aa9,
-2026-12-25, 8 cores, 64.5 minutes in all. "Extracted" means the sense amplifier and the precharge are the
+signoff/sense_amp.toml. The figures below are from one CI run: `.ci/run` on a clean clone of commit 4629b3f,
+2026-12-25, 8 cores, 93 minutes in all. "Extracted" means the sense amplifier and the precharge are the
 netlists signoff extracted from their layouts (Magic, capacitance only), the other leaves schematics with
-estimated wire loads; "schematic" means every leaf is a schematic.
+estimated wire loads. "Model" means the real-number model (model/macsum_model.sv) with parameters from that
+run's block simulations. doc/datasheet.md has every row at every corner from the same run.
 
 | Row | Limit | Figure | Bench, views | Status |
 |---|---|---|---|---|
-| function_tt, function: whole column errors | 0 | 0 at the five corners (least margin 10.84 mV, ss_hot) | column, extracted | met |
-| decide: wrong decisions, T = 1..15, S = T +- 1 | 0 | 0 at the five corners (least margin 10.81 mV, ss_hot) | decide full deck, extracted | met |
-| decide_mismatch: wrong decisions, 40 samples at ss_hot | 0 | 0 in every sample (least margin 4.64 mV, trim codes 14 to 44) | decide short deck, extracted | met |
+| function_tt, function: whole column errors | 0 | 0 at the five corners (least margin 10.95 mV, ss_hot) | column, extracted | met |
+| decide: wrong decisions, T = 1..15, S = T +- 1 | 0 | 0 at the five corners (least margin 10.91 mV, ss_hot) | decide full deck, extracted | met |
+| decide_mismatch: wrong decisions, 40 samples at ss_hot | 0 | 0 in every sample (least margin 4.81 mV, trim codes 14 to 44) | decide short deck, extracted | met |
 | residual_offset: offset after trim, 40 samples at ss_hot | 3 mV | 0.56 to 4.31 mV, 7 of 40 above 3 mV | offset, extracted | missed, pending |
 | pretrim_sigma (reported) | - | 5.06 mV in 40 samples at ss_hot | offset, extracted | reported |
 | trim_recal, trim_drift_mismatch, 40 samples at ss_hot | 3 mV | 0.56 to 4.56 mV (7 above 3 mV); 0.44 to 7.56 mV (24 above) | offset, extracted | missed, pending |
@@ -65,15 +66,22 @@ estimated wire loads; "schematic" means every leaf is a schematic.
 | trim_reach (project row) | 0.85 | 0.558 (sf_cold) to 0.772 (ff_cold) | offset, extracted | missed, pending |
 | trim_drift (project row) | 3 mV | 0.94 to 2.19 mV | offset, extracted | met |
 | bias_start, bias_alive (project rows) | 1 mV, 200 mV | 0 mV; 350 to 401 mV | bias, extracted | met |
-| step: smallest step per count | 10 mV | 16.74 mV (ss_hot) to 25.67 mV; largest step 30.09 mV (ff_cold) | step, extracted sense amplifier and precharge | met |
+| step: smallest step per count | 10 mV | 16.96 mV (ss_hot) to 25.95 mV; largest step 30.56 mV (P = 16) and 31.80 mV (P = S) at ff_cold | step, extracted sense amplifier and precharge | met |
 | disturb: flipped bits | 0 | 0 at the five corners | disturb, extracted sense amplifier and precharge | met |
-| cycle at 1.0 V | 10 ns | 5.09 to 8.50 ns (ss_hot) | cycle, extracted | met |
-| cycle_drawn (precharge drawn) | 10 ns | 5.09 to 8.50 ns | signoff/precharge.toml, precharge extracted | met on the schematic, pending |
-| energy at tt, worst pattern | 0.5 pJ | 1.152 pJ (word lines 449, timing 359, sense amplifier 239, precharge 104 fJ); 0.991 pJ averaged over random patterns | energy, extracted | missed, pending |
-| model, yield, logic bench, reset test, flow rows | - | not built | - | pending |
+| cycle at 1.0 V | 10 ns | 5.13 to 8.65 ns (ss_hot) | cycle, extracted | met |
+| cycle_drawn (precharge drawn) | 10 ns | 5.13 to 8.65 ns | signoff/precharge.toml, precharge extracted | met on the schematic, pending |
+| energy at tt, worst pattern | 0.5 pJ | 1.091 pJ (word lines 426, timing 322, sense amplifier 239, precharge 103 fJ); 0.852 pJ averaged over random weights, inputs and thresholds | energy, extracted | missed after three attempts, pending |
+| model_agreement: bitline at sense time, model against transistors, counts 0..16 | 3 mV | 6.75 mV at count 16 (1.3 mV at count 0, 3.5 mV at count 8) | model, model against extracted | missed after three attempts, pending |
+| yield (stretch): model over 10,000 samples at ss_hot | 99.9 % | 99.93 %: 7 of 10,000 samples decide wrong (26 decisions, least margin -1.74 mV); sigmas from block simulations: cell current 3.91 %, offset before trim 5.40 mV (8 samples), its common-mode move 1.97 mV | yield, model | met (stretch), on a model that misses model_agreement |
+| logic_bench, logic_reset | 0, 0 | 0 failures (7 runs of tb_logic), 0 unknown outputs (4 runs of tb_reset) | logic (Icarus) | met |
+| flow_slack_slow, flow_slack_fast, flow_route | 0 ns, 0 ns, 0 | 0.264 ns (hold; setup 3.19 ns), 0.110 ns (hold; setup 4.30 ns), 0 violations | flow (OpenROAD, sg13g2_stdcell) | met |
 
 The sense amplifier decides 5 mV beyond its trimmed offset in 1.98 ns (count 0) and 2.21 ns (count 15) at
-ss_hot (offset bench, extracted, same run), against the plan's 1.5 ns.
+ss_hot (offset bench, extracted, same run), against the plan's 1.5 ns. The kit's Liberty stops at 1.08 V: the
+flow's setup slack at the slow Liberty is 3.19 ns against the half period the plan asks for (5 ns), and an
+estimate at 1.0 V keeps 1.74 to 2.41 ns (doc/flow.md, `make flow-vdd`). Planted faults, each caught in that
+run: a shorted access device (spec:disturb), a long access device (spec:step), an inverted last SAR step
+(spec:logic_bench) and a layout slip in the precharge (drc).
 
 Every open item, with its reason and figure, is in signoff/pending; doc/design_review.rst gives every review
 case and the run that covers it; doc/design_notes.md each design failure met.

@@ -97,14 +97,13 @@ The model (model/tb_yield.sv) then runs 10,000 samples (seeds 1 to 10,000): each
 and T + 1 for T = 1..15 over three row patterns (x all ones with 16 - S zero cells fired; x = w; random weights
 with some zero cells fired), 90 decisions a sample.
 
-Working run of 2026-12-25 (`signoff sim signoff/macsum.toml yield --corner ss_hot`, extracted sense amplifier
-and precharge; model figures): yield_pct = 99.96 (4 samples of 10,000 with a wrong decision, 9 wrong decisions
-in all, least margin -0.57 mV); sigma_cell 3.68 % (the cell with its own word-line driver), sigma_offset 5.40 mV,
-sigma_shift 1.97 mV (nominal shift -1.13 mV), trim step 0.64 mV, t_wl 783 ps, i_one 2.82 uA. 17.8 minutes,
-about 28 CPU-minutes. The sense amplifier's sigmas rest on 8 samples only (the standard error of a sigma from 8
-samples is about a quarter of it), and the model misses its agreement row (above): read the yield as the model's, not
-yet the column's. This run's parameters come from the capacitance deck before it drew
-charge out of both BLB together (above); the yield bench has not been run since.
+CI run of 4629b3f (2026-12-25, extracted sense amplifier and precharge; model figures): yield_pct = 99.93
+(7 samples of 10,000 with a wrong decision, 26 wrong decisions in all, least margin -1.74 mV); sigma_cell 3.91 %
+(the cell with its own word-line driver, after the row driver was cut for energy), sigma_offset 5.40 mV,
+sigma_shift 1.97 mV. An earlier working run, before the row driver's cut and the model's attempts 2 and 3, gave
+99.96 % (4 samples, sigma_cell 3.68 %). The sense amplifier's sigmas rest on 8 samples only (the standard error
+of a sigma from 8 samples is about a quarter of it), and the model misses its agreement row (above): read the
+yield as the model's, not yet the column's.
 
 ## Long records
 
