@@ -431,7 +431,9 @@ def characterise(folder, header, netlist, vdd, temp, sa=True):
     return params
 
 
-def main():
+def signoff_env(bench):
+    """(folder, header, netlist, vdd, temp, corner) from signoff's environment, the folder made; None, with
+    the reason printed, when a variable or a file is missing or bad."""
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -440,13 +442,21 @@ def main():
         temp = float(os.environ["SIGNOFF_TEMP"])
         corner = os.environ.get("SIGNOFF_CORNER", "")
     except (KeyError, ValueError) as error:
-        print(f"model bench: missing or bad environment: {error}", file=sys.stderr)
-        return 2
+        print(f"{bench}: missing or bad environment: {error}", file=sys.stderr)
+        return None
     for path in (header, netlist):
         if not Path(path).is_file():
-            print(f"model bench: no file {path}", file=sys.stderr)
-            return 2
+            print(f"{bench}: no file {path}", file=sys.stderr)
+            return None
     folder.mkdir(parents=True, exist_ok=True)
+    return folder, header, netlist, vdd, temp, corner
+
+
+def main():
+    env = signoff_env("model bench")
+    if env is None:
+        return 2
+    folder, header, netlist, vdd, temp, corner = env
     try:
         params = characterise(folder, header, netlist, vdd, temp)
         params_path = folder / "model_params.txt"

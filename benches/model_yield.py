@@ -208,21 +208,10 @@ def run_yield(folder, params_path):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        corner = os.environ.get("SIGNOFF_CORNER", "")
-    except (KeyError, ValueError) as error:
-        print(f"yield bench: missing or bad environment: {error}", file=sys.stderr)
+    env = model.signoff_env("yield bench")
+    if env is None:
         return 2
-    for path in (header, netlist):
-        if not Path(path).is_file():
-            print(f"yield bench: no file {path}", file=sys.stderr)
-            return 2
-    folder.mkdir(parents=True, exist_ok=True)
+    folder, header, netlist, vdd, temp, corner = env
     header_text = Path(header).read_text()
     try:
         params = model.characterise(folder, header, netlist, vdd, temp)
